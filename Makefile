@@ -1,0 +1,45 @@
+# mudtagmatch build and checks
+
+SIGNOFF ?= signoff
+PYTHON ?= python3
+CONFIG := signoff/mudtagmatch.toml
+
+GENERATED := cells/tag_row.spice cells/mudtagmatch.spice bench/dut.spice \
+	bench/dut_probe.spice bench/mudtagmatch_probe.spice
+
+.PHONY: all netlists stimulus typical test pytest signoff crossings clean
+
+all: typical
+
+netlists: $(GENERATED)
+
+$(GENERATED): tools/gen_netlists.py
+	$(PYTHON) tools/gen_netlists.py
+
+stimulus: tools/gen_stimulus.py
+	$(PYTHON) tools/gen_stimulus.py
+
+# simulate the whole row at the typical corner
+typical: netlists stimulus
+	$(SIGNOFF) sim $(CONFIG) miss_delay --corner tt
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
+
+test: netlists stimulus pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -v tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+	@echo "pending items (signoff/pending):"
+	@cat signoff/pending
+
+# run the shortest whole-row bench at the range crossings that CI does not cover
+crossings: netlists stimulus
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_hot --at temp=-20 --out build/crossing_slow_cold
+	$(SIGNOFF) sim $(CONFIG) headroom --corner ff_hot --at vdd=1.08 --out build/crossing_fast_hot_low
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt --at temp=-20 --out build/crossing_typical_cold
+	$(SIGNOFF) sim $(CONFIG) headroom --corner tt --at temp=110 --out build/crossing_typical_hot
+
+clean:
+	rm -rf build

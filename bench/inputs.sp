@@ -1,0 +1,25 @@
+* mudtagmatch input cases: masked and forced bits, window edges, MARGIN and WE out of window
+
+.include cells/tag_row.spice
+.include cells/mudtagmatch.spice
+.include bench/neighbour_rows.spice
+.include bench/dut.spice
+.include tests/cases/inputs_stimulus.spice
+.include tests/cases/inputs_measure.spice
+
+* supply and test select
+Vdd VPWR 0 {vdd}
+Vss VSS 0 0
+Rtest TEST VSS 1k
+
+* bench clock, 50 ps edges through 50 ohm
+Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+Rclk clk_src CLK 50
+
+* bench latch on MISS, sampling at the falling edge
+Xmiss_wire MISS VSS cparasitic c=5f
+Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
+
+.option method=gear reltol=1e-4
+.tran 20p 58n
+.end

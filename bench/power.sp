@@ -1,0 +1,38 @@
+* mudtagmatch power at 250 MHz, random tags with half misses, by block
+
+.include cells/tag_row.spice
+.include bench/mudtagmatch_probe.spice
+.include bench/neighbour_rows.spice
+.include bench/dut_probe.spice
+.include tests/cases/power_stimulus.spice
+
+* one supply for each block
+Vclock VDD_CLOCK 0 {vdd}
+Vsearch VDD_SEARCH 0 {vdd}
+Vwrite VDD_WRITE 0 {vdd}
+Vrow VDD_ROW 0 {vdd}
+Vsense VDD_SENSE 0 {vdd}
+Vss VSS 0 0
+Rtest TEST VSS 1k
+
+* bench clock, 50 ps edges through 50 ohm
+Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+Rclk clk_src CLK 50
+Xmiss_wire MISS VSS cparasitic c=5f
+Vlatch_supply VDD_LATCH 0 {vdd}
+Xlatch latched MISS CLK VDD_LATCH VSS sg13g2_dlhq_1
+
+* average over the 40 search cycles after the write
+.tran 20p 166n
+.meas tran clock_avg avg i(Vclock) from=6n to=166n
+.meas tran search_avg avg i(Vsearch) from=6n to=166n
+.meas tran write_avg avg i(Vwrite) from=6n to=166n
+.meas tran row_avg avg i(Vrow) from=6n to=166n
+.meas tran sense_avg avg i(Vsense) from=6n to=166n
+.meas tran clock_mw param='-clock_avg*vdd*1e3'
+.meas tran search_mw param='-search_avg*vdd*1e3'
+.meas tran write_mw param='-write_avg*vdd*1e3'
+.meas tran row_mw param='-row_avg*vdd*1e3'
+.meas tran sense_mw param='-sense_avg*vdd*1e3'
+.meas tran power_mw param='clock_mw+search_mw+write_mw+row_mw+sense_mw'
+.end

@@ -1,0 +1,268 @@
+* Match-line sense amplifier
+
+.subckt sense ML FOOT CLK CLKB MARGIN MISS VPWR VSS
+
+* precharge the match line
+* 1 um recharges a fully discharged match line well within the 2 ns phase
+Xml_precharge ML CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
+
+* delay the preset release
+* Three minimum inverters hold FOOT, MI and G at VSS for a few tens of ps
+* after CLK rises, so the channel charge of the clocked foot is absorbed
+* before the loop is free.
+Xdelay1_p clk_delay1 CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xdelay2_n clk_delay2 clk_delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xdelay3_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
+Xdelay3_n PRESET clk_delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* preset and clocked foot
+* 2 um discharges the 100 fF foot line in the precharge phase
+Xfoot_preset FOOT PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u
+* 4 um, wide so the clocked foot takes little of the foot headroom
+Xclocked_foot FOOT CLK MI VSS sg13_lv_nmos w=4u l=0.13u
+Xmi_preset MI PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* regulate MI
+* PMOS pair, because its gates work at MI near VSS. The 2:1 pair ratio sets
+* the loop threshold about 50 mV above VSS, so a full match leaves G low.
+* 1/0.5 tail, on only while CLK is high
+Xtail_main tail_main CLKB VPWR VPWR sg13_lv_pmos w=1u l=0.5u
+Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=2.4u l=0.26u
+Xpair_main_ref G VSS tail_main VPWR sg13_lv_pmos w=1.2u l=0.26u
+* 2 um load holds pair_main low so the pair devices stay saturated
+Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=2u l=0.26u
+* G diode takes the amplifier current, so the loop has one slow pole at FOOT.
+* The 2:1 mirror over it keeps the FOOT step response under 15 % overshoot.
+Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
+Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* cascode current mirror
+* 2/0.26 input and output, twins for matching, at least 0.5 um^2 each
+Xmirror_in MI G VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
+* gate at VDD, so mirror_drain rests one threshold below VDD in precharge
+Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=2u l=0.13u
+
+* replica bank
+* 80 off compare branches, one full-match row of leakage
+Xreplica_search0 VPWR VSS replica_middle0 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage0 replica_middle0 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search1 VPWR VSS replica_middle1 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage1 replica_middle1 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search2 VPWR VSS replica_middle2 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage2 replica_middle2 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search3 VPWR VSS replica_middle3 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage3 replica_middle3 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search4 VPWR VSS replica_middle4 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage4 replica_middle4 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search5 VPWR VSS replica_middle5 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage5 replica_middle5 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search6 VPWR VSS replica_middle6 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage6 replica_middle6 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search7 VPWR VSS replica_middle7 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage7 replica_middle7 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search8 VPWR VSS replica_middle8 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage8 replica_middle8 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search9 VPWR VSS replica_middle9 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage9 replica_middle9 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search10 VPWR VSS replica_middle10 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage10 replica_middle10 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search11 VPWR VSS replica_middle11 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage11 replica_middle11 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search12 VPWR VSS replica_middle12 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage12 replica_middle12 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search13 VPWR VSS replica_middle13 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage13 replica_middle13 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search14 VPWR VSS replica_middle14 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage14 replica_middle14 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search15 VPWR VSS replica_middle15 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage15 replica_middle15 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search16 VPWR VSS replica_middle16 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage16 replica_middle16 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search17 VPWR VSS replica_middle17 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage17 replica_middle17 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search18 VPWR VSS replica_middle18 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage18 replica_middle18 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search19 VPWR VSS replica_middle19 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage19 replica_middle19 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search20 VPWR VSS replica_middle20 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage20 replica_middle20 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search21 VPWR VSS replica_middle21 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage21 replica_middle21 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search22 VPWR VSS replica_middle22 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage22 replica_middle22 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search23 VPWR VSS replica_middle23 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage23 replica_middle23 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search24 VPWR VSS replica_middle24 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage24 replica_middle24 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search25 VPWR VSS replica_middle25 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage25 replica_middle25 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search26 VPWR VSS replica_middle26 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage26 replica_middle26 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search27 VPWR VSS replica_middle27 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage27 replica_middle27 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search28 VPWR VSS replica_middle28 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage28 replica_middle28 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search29 VPWR VSS replica_middle29 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage29 replica_middle29 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search30 VPWR VSS replica_middle30 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage30 replica_middle30 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search31 VPWR VSS replica_middle31 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage31 replica_middle31 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search32 VPWR VSS replica_middle32 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage32 replica_middle32 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search33 VPWR VSS replica_middle33 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage33 replica_middle33 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search34 VPWR VSS replica_middle34 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage34 replica_middle34 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search35 VPWR VSS replica_middle35 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage35 replica_middle35 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search36 VPWR VSS replica_middle36 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage36 replica_middle36 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search37 VPWR VSS replica_middle37 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage37 replica_middle37 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search38 VPWR VSS replica_middle38 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage38 replica_middle38 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search39 VPWR VSS replica_middle39 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage39 replica_middle39 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search40 VPWR VSS replica_middle40 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage40 replica_middle40 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search41 VPWR VSS replica_middle41 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage41 replica_middle41 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search42 VPWR VSS replica_middle42 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage42 replica_middle42 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search43 VPWR VSS replica_middle43 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage43 replica_middle43 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search44 VPWR VSS replica_middle44 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage44 replica_middle44 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search45 VPWR VSS replica_middle45 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage45 replica_middle45 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search46 VPWR VSS replica_middle46 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage46 replica_middle46 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search47 VPWR VSS replica_middle47 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage47 replica_middle47 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search48 VPWR VSS replica_middle48 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage48 replica_middle48 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search49 VPWR VSS replica_middle49 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage49 replica_middle49 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search50 VPWR VSS replica_middle50 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage50 replica_middle50 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search51 VPWR VSS replica_middle51 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage51 replica_middle51 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search52 VPWR VSS replica_middle52 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage52 replica_middle52 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search53 VPWR VSS replica_middle53 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage53 replica_middle53 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search54 VPWR VSS replica_middle54 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage54 replica_middle54 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search55 VPWR VSS replica_middle55 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage55 replica_middle55 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search56 VPWR VSS replica_middle56 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage56 replica_middle56 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search57 VPWR VSS replica_middle57 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage57 replica_middle57 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search58 VPWR VSS replica_middle58 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage58 replica_middle58 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search59 VPWR VSS replica_middle59 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage59 replica_middle59 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search60 VPWR VSS replica_middle60 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage60 replica_middle60 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search61 VPWR VSS replica_middle61 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage61 replica_middle61 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search62 VPWR VSS replica_middle62 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage62 replica_middle62 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search63 VPWR VSS replica_middle63 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage63 replica_middle63 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search64 VPWR VSS replica_middle64 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage64 replica_middle64 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search65 VPWR VSS replica_middle65 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage65 replica_middle65 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search66 VPWR VSS replica_middle66 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage66 replica_middle66 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search67 VPWR VSS replica_middle67 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage67 replica_middle67 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search68 VPWR VSS replica_middle68 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage68 replica_middle68 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search69 VPWR VSS replica_middle69 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage69 replica_middle69 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search70 VPWR VSS replica_middle70 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage70 replica_middle70 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search71 VPWR VSS replica_middle71 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage71 replica_middle71 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search72 VPWR VSS replica_middle72 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage72 replica_middle72 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search73 VPWR VSS replica_middle73 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage73 replica_middle73 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search74 VPWR VSS replica_middle74 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage74 replica_middle74 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search75 VPWR VSS replica_middle75 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage75 replica_middle75 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search76 VPWR VSS replica_middle76 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage76 replica_middle76 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search77 VPWR VSS replica_middle77 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage77 replica_middle77 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search78 VPWR VSS replica_middle78 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage78 replica_middle78 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_search79 VPWR VSS replica_middle79 VSS sg13_lv_nmos w=0.5u l=0.13u
+Xreplica_storage79 replica_middle79 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
+
+* replica foot and regulation
+* the main side's clocked foot and amplifier; the replica tail is half the
+* main one because the replica settles over many cycles
+Xreplica_foot RFOOT CLK RMI VSS sg13_lv_nmos w=4u l=0.13u
+Xtail_replica tail_replica CLKB VPWR VPWR sg13_lv_pmos w=0.5u l=0.5u
+Xpair_replica_mi pair_replica RMI tail_replica VPWR sg13_lv_pmos w=2.4u l=0.26u
+Xpair_replica_ref RGA VSS tail_replica VPWR sg13_lv_pmos w=1.2u l=0.26u
+Xload_replica_diode pair_replica pair_replica VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xload_replica_out RGA pair_replica VSS VSS sg13_lv_nmos w=2u l=0.26u
+
+* hold the replica gate through precharge
+Xreplica_sample RGA CLK RG VSS sg13_lv_nmos w=0.3u l=0.13u
+* 64 um^2 MIM holds the sampled gate while CLK is low
+Xreplica_hold RG VSS cap_cmim w=8u l=8u
+Xreplica_gate_diode RG RG replica_source VSS sg13_lv_nmos w=1u l=0.26u
+Xreplica_in RMI RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
+* five copies of the mirror output: a gain of 5 toward the reference
+Xreplica_out0 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out1 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out2 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out3 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out4 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
+* The common source is switched rather than the drains, so no replica node
+* is reset and no current flows while CLK is low.
+Xreplica_enable replica_source CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
+Xreplica_cascode return_drain VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
+
+* PMOS return mirror
+* 2/1 devices for matching, with the sampled gate held on its own MIM
+Xreturn_diode return_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xreturn_sample return_drain CLKB return_gate VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xreturn_hold VPWR return_gate cap_cmim w=8u l=8u
+* two copies of the diode: a gain of 2, so the reference is ten full-match leakages
+Xreturn_out0 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xreturn_out1 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+* always-on series device, the twin of the MARGIN switch
+Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.5u l=0.13u
+
+* MARGIN output
+* an identical second output doubles the reference, floor included
+Xmargin_out0 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xmargin_out1 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xmargin_switch X MARGIN_B margin_drain VPWR sg13_lv_pmos w=0.5u l=0.13u
+Xmargin_inv_p MARGIN_B MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xmargin_inv_n MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* comparison node
+Xx_precharge X CLK VPWR VPWR sg13_lv_pmos w=0.5u l=0.13u
+* weak 0.15/0.5 hold keeps X low once MISS rises, and loses to the precharge
+Xx_hold X MISS VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+
+* MISS inverter
+* 1/0.3 ratio puts the threshold high, so MISS rises early as X falls
+Xmiss_p MISS X VPWR VPWR sg13_lv_pmos w=1u l=0.13u
+Xmiss_n MISS X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+.ends sense

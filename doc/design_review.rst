@@ -1,0 +1,193 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and who had only the requirements and the plan. They worked concrete cases by
+reading and arithmetic. A second reading of the plan added the last two rows.
+The table keeps each finding, the fix taken into the plan or the design, and
+the test or run that covers it. "Pending" means the covering part is not built
+yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - TEST high: sequencer outputs launched on the rising edge reach the
+       search gating while it is open, so a neighbouring word's branch is
+       latched and PASS never rises
+     - blocking
+     - SEQ_* and TAG change only from 0.3 ns after CLK falls to 0.3 ns before
+       it rises; the sequencer launches on the falling edge
+     - inputs bench (input_cases row: TAG changed 0.3 ns after the fall and
+       0.3 ns before the rise); the sequencer flow constraints and the
+       TEST-mode run are pending with the sequencer
+   * - 2
+     - Far-end miss at ss_hot: charging the 100 fF foot line from VSS to the
+       mirror's operating point takes 0.4 to 0.75 ns
+     - blocking
+     - FOOT is preset to VSS and regulated about 50 mV above it by an
+       amplifier around the mirror input, so it rises far less than a diode
+       input would (doc/failures.rst records the stages tried)
+     - headroom bench (foot_at_miss, foot_rise rows) at tt, ss_hot, sf_cold;
+       miss_delay bench after a write that flips every bit. Both miss at
+       ss_hot and are pending
+   * - 3
+     - Full match at ff_hot, fs_hot, ss_hot: a pre-biased input leaves a
+       standing mirror current larger than the reference
+     - blocking
+     - no pre-bias: the amplifier threshold keeps G low with no branch
+       conducting
+     - discrimination bench, idle_over_ref (idle_mirror row, 30 samples)
+   * - 4
+     - ff_hot noise case and MARGIN at 250 MHz: a leakage-sized reference
+       cannot settle in one evaluation; keeping it on costs standby
+     - serious
+     - replica gate and return-mirror gate are sampled in evaluation and held
+       on MIM capacitors; nothing in the replica conducts while CLK is low
+     - noise_margin bench clocked at 250 MHz; margin bench clocked; the run
+       after a clock restart is pending (restart row)
+   * - 5
+     - Power at tt: clock and gating take 0.12 to 0.19 mW, so the estimate is
+       0.42 to 0.46 mW
+     - serious
+     - clock driver and search drivers sized for power; the first cut reports
+       power by block
+     - power bench, power_mw and the five block figures
+   * - 6
+     - Idle sequencer in power and standby
+     - blocking
+     - sequencer clock gated by TEST; about 60 cells
+     - pending with the sequencer; the standby bench holds the row without it
+   * - 7
+     - discrimination_leak at ff_hot with short mirror devices: mean less
+       three sigma 0.9 to 1.8
+     - serious
+     - reference at ten full-match leakages (replica gain 5, return gain 2);
+       mirror devices of 0.5 um^2 or more
+     - discrimination bench, ref_over_leak (discrimination_leak row, 30
+       samples)
+   * - 8
+     - noise_margin at ff_hot with a reference of 400 leakages: margin 1.57
+     - blocking
+     - reference at about ten full-match leakages
+     - noise_margin bench, bit 0 and bit 39
+   * - 9
+     - MARGIN high at ss_hot with a floor-dominated reference moves it by
+       1.007
+     - serious
+     - MARGIN switches a second output of the PMOS return mirror, so floor
+       and replica double together
+     - discrimination bench, margin_ratio (margin_ratio rows)
+   * - 10
+     - One landing with about 1,800 devices in the 100-search run
+     - serious
+     - faults aimed at short benches; run times recorded
+     - bench run times in the README
+   * - 11
+     - model_agreement at four corners without a transistor delay
+     - minor
+     - the model command simulates the extracted far-end delay itself
+     - pending with the model
+   * - 12
+     - Clock stopped in precharge, then TEST raised: the held reference has
+       drifted and the self-test decides PASS on an unsettled reference
+     - serious
+     - the sequencer must wait the stated number of cycles before its first
+       search; a bench must stop the clock, restart it and check searches
+       after that count
+     - pending (restart row, and the rule is in the sequencer's description)
+   * - 13
+     - A MARGIN switch stuck off leaves the reference unchanged, and the
+       margin bench reads 0 all the same
+     - serious
+     - reference with MARGIN high over low is measured
+     - discrimination bench, margin_ratio held between 1.9 and 2.1 at every
+       corner over 30 samples
+
+Review of the regulated mirror input
+------------------------------------
+
+The sensing core was changed from the plan's passive mirror to an amplifier
+around the mirror input (doc/failures.rst gives the reason). A reviewer who
+had no part in the change read the requirements, the plan and the new
+netlist and worked cases by reading and arithmetic, without simulation. The
+findings stand open unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix proposed
+     - Test or run
+   * - R1
+     - The amplifier threshold (about 20 mV at sf_cold, 32 mV at ss_hot) is
+       within about two sigma of its own offset, so a sample can fire the
+       mirror in a full match
+     - blocking
+     - four times the gate area on the pair and loads, and a 4:1 pair
+     - a DC sweep of MI per sample at every corner; the idle_mirror row now
+       also reads 0.33 at sf_cold on 30 samples
+   * - R2
+     - Main and replica feet sit at independent amplifier thresholds, so the
+       reference over the mirrored leakage spreads far beyond a factor of two
+     - blocking
+     - one offset shared by both feet, or much lower offset
+     - discrimination_leak over 30 samples (open, mean less three sigma
+       negative)
+   * - R3
+     - The mirror can sink at most twice the tail current, a few microamperes
+       at 1.08 V, so FOOT rises toward 0.3 V
+     - blocking
+     - a current-defined tail of 11 uA or more at 1.08 V
+     - headroom and miss_delay at ss_hot (both open)
+   * - R4
+     - At leakage-level currents the replica loop has two slow poles and
+       little phase margin; the stability bench steps only 20 uA
+     - serious
+     - buffer the held gate, or a smaller replica tail
+     - a loop-gain run at 30 nA, 1 uA and 20 uA (not built)
+   * - R5
+     - Below the threshold the main mirror passes nothing, so a miss is
+       decided by a charge threshold on FOOT and MARGIN changes no outcome
+     - serious
+     - let MARGIN move the threshold
+     - a clocked margin run with a branch between the floor and twice it
+       (not built)
+   * - R6
+     - The held gates drift while the clock is stopped and take tens to
+       about a thousand cycles to recover
+     - serious
+     - stacked switches, and a stated restart count
+     - the restart row (pending)
+   * - R7
+     - The margin_ratio rows need mean plus or minus three sigma within 1.9
+       to 2.1, tighter than the PMOS matching allows
+     - minor
+     - none taken: the band stays as written, and the rows stand open with
+       their figures
+     - discrimination bench
+   * - R8
+     - The two amplifier tails add about 26 uW at tt
+     - minor
+     - a 1 uA replica tail
+     - power bench, sense figure 0.077 mW
+   * - R9
+     - Device comments claimed an identical replica amplifier and a preset
+       covering the tail wake-up
+     - minor
+     - comments corrected
+     - reading of cells/sense.spice
+
+Checked and found sound by the reviewer: the standby of the new devices
+(about 25 nA at ff_hot), the direction of the preset release kicks, the
+amplifier wake-up without a glitch on G, the main loop's phase margin during a
+miss, and the size of the MIM hold capacitors.

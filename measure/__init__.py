@@ -1,0 +1,1 @@
+"""Measurements on ngspice logs of the mudtagmatch benches."""
