@@ -99,3 +99,12 @@ At ss_hot MISS rises about 1.9 ns after the clock edge, at the falling edge
 where the bench latch samples, so the latch holds 0 and MISS is still high in
 precharge (inputs bench at ss_hot, nine errors). This is the miss-delay
 shortfall above, seen as function errors.
+
+Stability bench reading
+-----------------------
+
+With the row's data set by .nodeset, the step response read 12 % overshoot at
+tt and 5 % at ss_hot. Once the bench held the row through an open word line,
+it read no overshoot at any corner, with the mirrored current still moving at
+the end of the window. The bench shows no ringing, but it does not show a
+settled loop, and a loop-gain run stays open.

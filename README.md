@@ -24,22 +24,23 @@ below say where it does not yet meet the specification.
 
 ## Results
 
-Every figure comes from `signoff sim signoff/mudtagmatch.toml BENCH --corner
-CORNER` on the schematic with the kit's `cparasitic` wire estimates; nothing
-is extracted yet, because the sensing core is not drawn. Mismatch rows use 30
-fixed-seed samples.
+Every figure comes from one `signoff run signoff/mudtagmatch.toml` of this
+revision (the CI command) on the schematic, with the kit's `cparasitic` wire
+estimates; nothing is extracted yet, because the sensing core is not drawn.
+Mismatch rows use 30 fixed-seed samples.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 errors in 100 searches | function, tt | met |
-| function | 0 errors | 0 at tt; late MISS at ss_hot (see inputs) | function, all corners | open |
+| function | 0 errors | 0 at tt, ff_hot, fs_hot; 121 at ss_hot, 73 at sf_cold (late MISS) | function, all corners | open |
 | miss_delay | ≤ 1.2 ns | 1.90 ns (1.12 ns at tt) | miss_delay, ss_hot | open |
 | noise_margin | ≤ 0.132 V | 0.0012 V | noise_margin, ff_hot | met |
 | discrimination_branch | ≥ 2 (mean − 3σ) | 17 to 164, mean − 3σ −11 | discrimination, ss_hot | open |
 | discrimination_leak | ≥ 2 (mean − 3σ) | 6.1 to 32, mean − 3σ −3.9 | discrimination, ff_hot | open |
 | power | ≤ 0.4 mW | 0.416 mW (search 0.264, clock 0.074, sense 0.077) | power, tt | open |
 | standby | ≤ 3 uA | 1.82 uA, sequencer not included | standby, ff_hot | met |
-| loop_overshoot (own) | ≤ 20 % | 4.7 to 12 % | stability, all corners | met |
+| loop_overshoot (own) | ≤ 20 % | 0 % (response still creeping at the end of the window) | stability, all corners | met |
+| input_cases (own) | 0 errors | 1 at tt, ff_hot, fs_hot; 5 at sf_cold; 9 at ss_hot | inputs, all corners | open |
 | model_agreement, sequencer rows | | not built | | open |
 
 The open items, with their reasons, are listed in `signoff/pending`, which CI
