@@ -124,31 +124,29 @@ def pattern(rng):
     return (rng.getrandbits(BITS) | 1) & ~(1 << (BITS - 1)) & MASK
 
 
-def function_cycles():
-    rng = random.Random(2026)
+def both_polarities(seed, searches):
+    """Write a pattern, search it, then write its complement and search again."""
+    rng = random.Random(seed)
     word = pattern(rng)
     cycles = [write(word)]
     for half in range(2):
         if half:
             word = ~word & MASK
             cycles.append(write(word))
-        for _ in range(50):
-            kind = rng.choice(["match", "match", "near", "far", "near", "far"])
-            flip = {"match": None, "near": rng.choice([0, 1]), "far": rng.choice([38, 39])}[kind]
-            cycles.append(search(word, flip))
+        cycles += [search(word, flip) for flip in searches(rng)]
     return cycles
 
 
+def function_cycles():
+    def searches(rng):
+        for _ in range(50):
+            kind = rng.choice(["match", "match", "near", "far", "near", "far"])
+            yield {"match": None, "near": rng.choice([0, 1]), "far": rng.choice([38, 39])}[kind]
+    return both_polarities(2026, searches)
+
+
 def margin_cycles():
-    rng = random.Random(2027)
-    word = pattern(rng)
-    cycles = [write(word)]
-    for half in range(2):
-        if half:
-            word = ~word & MASK
-            cycles.append(write(word))
-        for bit in range(BITS):
-            cycles.append(search(word, bit))
+    cycles = both_polarities(2027, lambda rng: range(BITS))
     for cycle in cycles:
         cycle.margin = True
     return cycles
