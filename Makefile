@@ -1,6 +1,7 @@
 # mudtagmatch build and checks
 
 SIGNOFF ?= signoff
+SIGNOFF_ARGS ?=
 PYTHON ?= python3
 CONFIG := signoff/mudtagmatch.toml
 
@@ -29,8 +30,13 @@ test: netlists stimulus pytest signoff
 pytest:
 	$(PYTHON) -m pytest -v tests
 
+# every configuration in signoff/, the included limits files aside
 signoff:
-	$(SIGNOFF) run $(CONFIG)
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config $(SIGNOFF_ARGS) || exit 1; \
+	done
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
