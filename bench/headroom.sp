@@ -21,7 +21,7 @@ Rclk clk_src CLK 50
 Xmiss_wire MISS VSS cparasitic c=5f
 Xlatch latched MISS CLK VDD_CLOCK VSS sg13g2_dlhq_1
 
-.tran 10p 22n
+.tran 10p 22n 0 100p
 
 * far-end miss in cycle 2, edge at 10 ns
 .meas tran foot_peak_v max v(xdut.foot) from=10n to=12n

@@ -19,7 +19,7 @@ Rclk clk_src CLK 50
 Xmiss_wire MISS VSS cparasitic c=5f
 Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 
-.tran 20p 22n
+.tran 20p 22n 0 100p
 
 * measure both branch polarities, each the first search after all bits flipped
 .meas tran delay_stored0 trig v(CLK) val={vdd/2} rise=1 td=9.5n targ v(MISS) val={vdd/2} rise=1 td=9.5n

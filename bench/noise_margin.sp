@@ -30,7 +30,7 @@ Snoise_first SLB0 noise_level noise_first 0 noise_switch
 Snoise_last SL39 noise_level noise_last 0 noise_switch
 .model noise_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
 
-.tran 20p 86n
+.tran 20p 86n 0 100p
 .meas tran miss_peak_bit0_v max v(MISS) from=6n to=46n
 .meas tran miss_peak_bit39_v max v(MISS) from=46n to=86n
 .meas tran miss_peak_v param='max(miss_peak_bit0_v, miss_peak_bit39_v)'

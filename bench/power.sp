@@ -23,7 +23,7 @@ Vlatch_supply VDD_LATCH 0 {vdd}
 Xlatch latched MISS CLK VDD_LATCH VSS sg13g2_dlhq_1
 
 * average over the 40 search cycles after the write
-.tran 20p 166n
+.tran 20p 166n 0 100p
 .meas tran clock_avg avg i(Vclock) from=6n to=166n
 .meas tran search_avg avg i(Vsearch) from=6n to=166n
 .meas tran write_avg avg i(Vwrite) from=6n to=166n
