@@ -1,4 +1,4 @@
-* sense regulation loop, step response
+* sense regulation loop, step responses at three currents
 
 .include cells/tag_row.spice
 
@@ -177,14 +177,35 @@ Vml ML 0 {vdd}
 Vx xsense.x 0 {vdd/2}
 Vmiss MISS 0 0
 
-* one conducting branch as a 20 uA bench current step
-* A well-damped loop settles without overshoot; 20 % overshoot is a second-order
-* loop with about 48 degrees of phase margin.
-Ibranch VDD FOOT pwl(0 0 5n 0 5.02n 20u)
+* leakage-, noise- and branch-level steps into FOOT
+* Each step gets a window long enough to settle: the loop crosses over near
+* its mirror transconductance, so it is slowest at leakage level. 20 %
+* overshoot is a second-order loop with about 48 degrees of phase margin.
+Ileak VDD FOOT pwl(0 0 5n 0 5.02n 30n)
+Inoise VDD FOOT pwl(0 0 305n 0 305.02n 970n)
+Ibranch VDD FOOT pwl(0 0 405n 0 405.02n 19u)
 
-.tran 5p 15n
-.meas tran before find i(Vx) at=4.9n
-.meas tran after find i(Vx) at=14.9n
-.meas tran extreme min i(Vx) from=5n to=14.9n
-.meas tran overshoot_pct param='max(0, (after - extreme)/(before - after)*100)'
+.tran 20p 445n 0 200p
+
+* mirrored current at the end of each window and the step before it
+.meas tran idle find i(Vx) at=4.9n
+.meas tran leak_end find i(Vx) at=304.9n
+.meas tran leak_late find i(Vx) at=284.9n
+.meas tran noise_end find i(Vx) at=404.9n
+.meas tran noise_late find i(Vx) at=394.9n
+.meas tran branch_end find i(Vx) at=444.9n
+.meas tran branch_late find i(Vx) at=439.9n
+.meas tran leak_extreme min i(Vx) from=5n to=304.9n
+.meas tran noise_extreme min i(Vx) from=305n to=404.9n
+.meas tran branch_extreme min i(Vx) from=405n to=444.9n
+
+* overshoot and the drift left in the last part of each window, in % of the step
+.meas tran leak_overshoot_pct param='max(0, (leak_end - leak_extreme)/(idle - leak_end)*100)'
+.meas tran noise_overshoot_pct param='max(0, (noise_end - noise_extreme)/(leak_end - noise_end)*100)'
+.meas tran branch_overshoot_pct param='max(0, (branch_end - branch_extreme)/(noise_end - branch_end)*100)'
+.meas tran overshoot_pct param='max(leak_overshoot_pct, max(noise_overshoot_pct, branch_overshoot_pct))'
+.meas tran leak_drift_pct param='abs(leak_end - leak_late)/abs(idle - leak_end)*100'
+.meas tran noise_drift_pct param='abs(noise_end - noise_late)/abs(leak_end - noise_end)*100'
+.meas tran branch_drift_pct param='abs(branch_end - branch_late)/abs(noise_end - branch_end)*100'
+.meas tran drift_pct param='max(leak_drift_pct, max(noise_drift_pct, branch_drift_pct))'
 .end

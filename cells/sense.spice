@@ -17,6 +17,16 @@ Xdelay2_n clk_delay2 clk_delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 Xdelay3_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
 Xdelay3_n PRESET clk_delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
+* amplifier bias, on while CLK is high
+* The rhigh resistor sets about 10 uA through the 1/0.5 diode. VBP is held at
+* VSS while CLK is low, so the diode lifts it from below with a large current
+* and the tails start strong on the clock edge. The tails have their own
+* switches, so nothing flows while CLK is low.
+Xbias_diode VBP VBP VPWR VPWR sg13_lv_pmos w=1u l=0.5u
+Xbias_resistor VBP bias_low VSS rhigh w=0.5u l=16u
+Xbias_enable bias_low CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xbias_reset VBP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
 * preset and clocked foot
 * 2 um discharges the 100 fF foot line in the precharge phase
 Xfoot_preset FOOT PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u
@@ -27,24 +37,29 @@ Xmi_preset MI PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * regulate MI
 * PMOS pair, because its gates work at MI near VSS. The 2:1 pair ratio sets
 * the loop threshold about 50 mV above VSS, so a full match leaves G low.
-* 1/0.5 tail, on only while CLK is high
-Xtail_main tail_main CLKB VPWR VPWR sg13_lv_pmos w=1u l=0.5u
-Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=2.4u l=0.26u
-Xpair_main_ref G VSS tail_main VPWR sg13_lv_pmos w=1.2u l=0.26u
-* 2 um load holds pair_main low so the pair devices stay saturated
-Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=2u l=0.26u
+* The 8/0.5 tail mirrors the bias eight times, about 60 uA at ss_hot, which
+* lifts G by 0.4 V within 0.3 ns. Its switch opens while CLK is low.
+Xtail_main_source tail_main_source VBP VPWR VPWR sg13_lv_pmos w=8u l=0.5u
+Xtail_main_switch tail_main CLKB tail_main_source VPWR sg13_lv_pmos w=2u l=0.13u
+* 19.2/0.5 and 9.6/0.5 keep the pair in weak inversion, so 50 mV on MI steers
+* most of the tail, and give it about 1.3 mV of offset
+Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=19.2u l=0.5u
+Xpair_main_ref G VSS tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
+* 8/0.5 loads hold pair_main low at the fast corner's tail current, so the
+* MI-side device stays saturated, and add about 1 mV of offset
+Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
+Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
 * G diode takes the amplifier current, so the loop has one slow pole at FOOT.
-* The 2:1 mirror over it keeps the FOOT step response under 15 % overshoot.
 Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
 Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * cascode current mirror
-* 2/0.26 input and output, twins for matching, at least 0.5 um^2 each
+* 2/0.26 input and output, twins, small so the amplifier lifts G quickly
 Xmirror_in MI G VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xmirror_out mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
 * gate at VDD, so mirror_drain rests one threshold below VDD in precharge
-Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=2u l=0.13u
+* 1 um cascode, a small drain on X
+Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=1u l=0.13u
 
 * replica bank
 * 80 off compare branches, one full-match row of leakage
@@ -210,59 +225,73 @@ Xreplica_search79 VPWR VSS replica_middle79 VSS sg13_lv_nmos w=0.5u l=0.13u
 Xreplica_storage79 replica_middle79 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * replica foot and regulation
-* the main side's clocked foot and amplifier; the replica tail is half the
-* main one because the replica settles over many cycles
-Xreplica_foot RFOOT CLK RMI VSS sg13_lv_nmos w=4u l=0.13u
-Xtail_replica tail_replica CLKB VPWR VPWR sg13_lv_pmos w=0.5u l=0.5u
-Xpair_replica_mi pair_replica RMI tail_replica VPWR sg13_lv_pmos w=2.4u l=0.26u
-Xpair_replica_ref RGA VSS tail_replica VPWR sg13_lv_pmos w=1.2u l=0.26u
-Xload_replica_diode pair_replica pair_replica VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xload_replica_out RGA pair_replica VSS VSS sg13_lv_nmos w=2u l=0.26u
+* The replica foot is always on, so the bank's leakage never collects on
+* RFOOT while CLK is low. Its gate at VPWR makes it the twin of the clocked
+* foot.
+Xreplica_foot RFOOT VPWR RMI VSS sg13_lv_nmos w=4u l=0.13u
+* 0.5/0.5 tail, a sixteenth of the main one, because the replica settles over
+* many cycles. Pair and loads are the main amplifier's twins.
+Xtail_replica_source tail_replica_source VBP VPWR VPWR sg13_lv_pmos w=0.5u l=0.5u
+Xtail_replica_switch tail_replica CLKB tail_replica_source VPWR sg13_lv_pmos w=1u l=0.13u
+Xpair_replica_mi pair_replica RMI tail_replica VPWR sg13_lv_pmos w=19.2u l=0.5u
+Xpair_replica_ref RGA VSS tail_replica VPWR sg13_lv_pmos w=9.6u l=0.5u
+Xload_replica_diode pair_replica pair_replica VSS VSS sg13_lv_nmos w=8u l=0.5u
+Xload_replica_out RGA pair_replica VSS VSS sg13_lv_nmos w=8u l=0.5u
 
 * hold the replica gate through precharge
+* The gate diode has its drain on the amplifier side of the sample switch, so
+* it is a diode only while CLK is high and never discharges the held gate.
 Xreplica_sample RGA CLK RG VSS sg13_lv_nmos w=0.3u l=0.13u
 * 64 um^2 MIM holds the sampled gate while CLK is low
 Xreplica_hold RG VSS cap_cmim w=8u l=8u
-Xreplica_gate_diode RG RG replica_source VSS sg13_lv_nmos w=1u l=0.26u
-Xreplica_in RMI RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_gate_diode RGA RG VSS VSS sg13_lv_nmos w=1u l=0.26u
+Xreplica_in RMI RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 * five copies of the mirror output: a gain of 5 toward the reference
-Xreplica_out0 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_out1 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_out2 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_out3 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_out4 replica_drain RG replica_source VSS sg13_lv_nmos w=2u l=0.26u
-* The common source is switched rather than the drains, so no replica node
-* is reset and no current flows while CLK is low.
-Xreplica_enable replica_source CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
-Xreplica_cascode return_drain VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
+Xreplica_out0 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out1 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out2 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out3 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out4 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+* The cascode gate is CLK, so the outputs carry current only while CLK is
+* high. Their sources stay at VSS, which keeps the held gate free of the
+* source swing.
+Xreplica_cascode return_drain CLK replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 
 * PMOS return mirror
 * 2/1 devices for matching, with the sampled gate held on its own MIM
 Xreturn_diode return_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_sample return_drain CLKB return_gate VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xreturn_hold VPWR return_gate cap_cmim w=8u l=8u
-* two copies of the diode: a gain of 2, so the reference is ten full-match leakages
+* two copies of the diode: a gain of 2, so the replica part of the reference
+* is ten full-match leakages
 Xreturn_out0 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out1 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+* bias floor, a fixed share of the reference
+* It narrows the reference spread at the slow corner, where leakage is
+* smallest, and stays under a third of the reference at the fast corner.
+* VBP is at VSS in precharge, where X is held at VPWR and no current flows.
+Xfloor reference_drain VBP VPWR VPWR sg13_lv_pmos w=0.4u l=1u
 * always-on series device, the twin of the MARGIN switch
-Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.5u l=0.13u
+Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 
 * MARGIN output
 * an identical second output doubles the reference, floor included
 Xmargin_out0 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out1 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xmargin_switch X MARGIN_B margin_drain VPWR sg13_lv_pmos w=0.5u l=0.13u
+Xmargin_floor margin_drain VBP VPWR VPWR sg13_lv_pmos w=0.4u l=1u
+Xmargin_switch X MARGIN_B margin_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_p MARGIN_B MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_n MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * comparison node
-Xx_precharge X CLK VPWR VPWR sg13_lv_pmos w=0.5u l=0.13u
+* X has little capacitance, so one branch pulls it down quickly
+Xx_precharge X CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 * weak 0.15/0.5 hold keeps X low once MISS rises, and loses to the precharge
 Xx_hold X MISS VSS VSS sg13_lv_nmos w=0.15u l=0.5u
 
 * MISS inverter
-* 1/0.3 ratio puts the threshold high, so MISS rises early as X falls
-Xmiss_p MISS X VPWR VPWR sg13_lv_pmos w=1u l=0.13u
-Xmiss_n MISS X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* 0.6/0.2 ratio puts the threshold high, so MISS rises early as X falls
+Xmiss_p MISS X VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
+Xmiss_n MISS X VSS VSS sg13_lv_nmos w=0.2u l=0.13u
 
 .ends sense
