@@ -21,5 +21,5 @@ Xmiss_wire MISS VSS cparasitic c=5f
 Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 
 .option method=gear reltol=1e-4
-.tran 20p 58n 0 100p
+.tran 20p 70n 0 100p
 .end

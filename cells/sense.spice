@@ -7,12 +7,12 @@
 Xml_precharge ML CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
 
 * delay the preset release
-* Three minimum inverters hold FOOT, MI and G at VSS for a few tens of ps
-* after CLK rises, so the channel charge of the clocked foot is absorbed
-* before the loop is free.
+* FOOT, MI and G stay at VSS for about 0.15 ns after CLK rises, while the
+* tail wakes and kicks MI through the pair's gate capacitance and the clocked
+* foot injects its channel charge. The 0.35 um gates set the delay.
 Xdelay1_p clk_delay1 CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.35u
+Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.35u
 Xdelay2_n clk_delay2 clk_delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 Xdelay3_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
 Xdelay3_n PRESET clk_delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
@@ -20,12 +20,28 @@ Xdelay3_n PRESET clk_delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * amplifier bias, on while CLK is high
 * The rhigh resistor sets about 10 uA through the 1/0.5 diode. VBP is held at
 * VSS while CLK is low, so the diode lifts it from below with a large current
-* and the tails start strong on the clock edge. The tails have their own
+* and the main tail starts strong on the clock edge. The tails have their own
 * switches, so nothing flows while CLK is low.
 Xbias_diode VBP VBP VPWR VPWR sg13_lv_pmos w=1u l=0.5u
 Xbias_resistor VBP bias_low VSS rhigh w=0.5u l=16u
 Xbias_enable bias_low CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 Xbias_reset VBP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+
+* delay the sampling
+* The held nodes are joined to their amplifier and bias sides only late in
+* evaluation, once those have settled, so no charge is shared with a node
+* that sat at a rail through precharge. The 0.15/8 device delays the rising
+* edge by about 1 ns at ss_hot, and the falling edge stays prompt.
+Xsample_delay1_p sample_delay_b CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xsample_delay1_n sample_delay_b CLK VSS VSS sg13_lv_nmos w=0.15u l=8u
+Xsample_delay2_p SAMPLE sample_delay_b VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xsample_delay2_n SAMPLE sample_delay_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* hold the settled bias
+* The replica tail and the floor take VHOLD, sampled late in evaluation and
+* held on a MIM, so the reference does not follow VBP's rise in each cycle.
+Xbias_sample VBP SAMPLE VHOLD VSS sg13_lv_nmos w=0.3u l=0.13u
+Xbias_hold VPWR VHOLD cap_cmim w=4u l=4u
 
 * preset and clocked foot
 * 2 um discharges the 100 fF foot line in the precharge phase
@@ -231,7 +247,7 @@ Xreplica_storage79 replica_middle79 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
 Xreplica_foot RFOOT VPWR RMI VSS sg13_lv_nmos w=4u l=0.13u
 * 0.5/0.5 tail, a sixteenth of the main one, because the replica settles over
 * many cycles. Pair and loads are the main amplifier's twins.
-Xtail_replica_source tail_replica_source VBP VPWR VPWR sg13_lv_pmos w=0.5u l=0.5u
+Xtail_replica_source tail_replica_source VHOLD VPWR VPWR sg13_lv_pmos w=0.5u l=0.5u
 Xtail_replica_switch tail_replica CLKB tail_replica_source VPWR sg13_lv_pmos w=1u l=0.13u
 Xpair_replica_mi pair_replica RMI tail_replica VPWR sg13_lv_pmos w=19.2u l=0.5u
 Xpair_replica_ref RGA VSS tail_replica VPWR sg13_lv_pmos w=9.6u l=0.5u
@@ -240,37 +256,38 @@ Xload_replica_out RGA pair_replica VSS VSS sg13_lv_nmos w=8u l=0.5u
 
 * hold the replica gate through precharge
 * The gate diode has its drain on the amplifier side of the sample switch, so
-* it is a diode only while CLK is high and never discharges the held gate.
-Xreplica_sample RGA CLK RG VSS sg13_lv_nmos w=0.3u l=0.13u
+* it is a diode only while the switch is closed and never discharges the held
+* gate.
+Xreplica_sample RGA SAMPLE RG VSS sg13_lv_nmos w=0.3u l=0.13u
 * 64 um^2 MIM holds the sampled gate while CLK is low
 Xreplica_hold RG VSS cap_cmim w=8u l=8u
 Xreplica_gate_diode RGA RG VSS VSS sg13_lv_nmos w=1u l=0.26u
+
+* replica mirror
+* 2/0.26 devices, the main mirror's twins. Input and outputs run through
+* precharge too, so no node of the chain is reset in a cycle.
 Xreplica_in RMI RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-* five copies of the mirror output: a gain of 5 toward the reference
+* two outputs: a gain of 2 toward the reference
 Xreplica_out0 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_out1 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_out2 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_out3 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_out4 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-* The cascode gate is CLK, so the outputs carry current only while CLK is
-* high. Their sources stay at VSS, which keeps the held gate free of the
-* source swing.
-Xreplica_cascode return_drain CLK replica_drain VSS sg13_lv_nmos w=2u l=0.13u
+Xreplica_cascode return_gate VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 
 * PMOS return mirror
-* 2/1 devices for matching, with the sampled gate held on its own MIM
-Xreturn_diode return_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xreturn_sample return_drain CLKB return_gate VPWR sg13_lv_pmos w=0.3u l=0.13u
+* 2/1 devices for matching. The 64 um^2 MIM filters the diode gate.
+Xreturn_diode return_gate return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_hold VPWR return_gate cap_cmim w=8u l=8u
-* two copies of the diode: a gain of 2, so the replica part of the reference
+* five copies of the diode: a gain of 5, so the replica part of the reference
 * is ten full-match leakages
 Xreturn_out0 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out1 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xreturn_out2 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xreturn_out3 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xreturn_out4 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 * bias floor, a fixed share of the reference
 * It narrows the reference spread at the slow corner, where leakage is
 * smallest, and stays under a third of the reference at the fast corner.
-* VBP is at VSS in precharge, where X is held at VPWR and no current flows.
-Xfloor reference_drain VBP VPWR VPWR sg13_lv_pmos w=0.4u l=1u
+* X is held at VPWR in precharge, so no current flows then.
+Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.4u l=1u
 * always-on series device, the twin of the MARGIN switch
 Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 
@@ -278,7 +295,10 @@ Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 * an identical second output doubles the reference, floor included
 Xmargin_out0 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out1 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xmargin_floor margin_drain VBP VPWR VPWR sg13_lv_pmos w=0.4u l=1u
+Xmargin_out2 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xmargin_out3 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xmargin_out4 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.4u l=1u
 Xmargin_switch X MARGIN_B margin_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_p MARGIN_B MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_n MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from measure.function import count_errors, main, read_expected
+from measure.function import count_errors, cycles_to_correct, main, read_expected
 from measure.log import LogError, read_measures, run_log
 
 VDD = 1.2
@@ -103,6 +103,34 @@ def test_command_prints_the_figure(monkeypatch, tmp_path, capsys):
     output = capsys.readouterr().out
     assert "errors = 1" in output.splitlines()
     assert "cycle 1 (miss bit 39): latched 0, expected 1" in output
+
+
+def test_settle_count_is_the_last_failing_cycle_plus_one():
+    expected = read_expected(EXPECTED)
+    assert cycles_to_correct(measures(), expected, VDD) == 0
+    assert cycles_to_correct(measures(latched1=0.0), expected, VDD) == 2
+    assert cycles_to_correct(measures(latched2=1.2), expected, VDD) == 3
+
+
+def test_settle_count_takes_the_latest_failure_in_either_order():
+    expected = read_expected(EXPECTED)
+    early_then_late = measures(precharge0=0.5, latched2=1.2)
+    late_then_early = measures(latched1=0.0, precharge2=0.5)
+    assert cycles_to_correct(early_then_late, expected, VDD) == 3
+    assert cycles_to_correct(late_then_early, expected, VDD) == 3
+    assert cycles_to_correct(measures(precharge0=0.5), expected, VDD) == 1
+
+
+def test_command_prints_the_settle_count(monkeypatch, tmp_path, capsys):
+    (tmp_path / "run.log").write_text(LOG.replace("1.190000e+00", "1.000000e-03"))
+    expected = tmp_path / "expected.txt"
+    expected.write_text(EXPECTED)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert main([str(expected), "--figure", "errors", "--settle", "cycles"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "errors = 1" in lines
+    assert "cycles = 2" in lines
 
 
 def test_command_fails_on_a_garbled_log(monkeypatch, tmp_path):

@@ -83,8 +83,9 @@ def pin_waves(cycles):
         for bit in range(BITS):
             wave(f"TAG{bit}").set(rise + cycle.tag_change_ns, (cycle.tag >> bit) & 1)
             wave(f"TAGB{bit}").set(rise + cycle.tag_change_ns, (cycle.tag_b >> bit) & 1)
-            if cycle.write:
-                wave(f"WDATA{bit}").set(rise + cycle.we_change_ns, (cycle.wdata >> bit) & 1)
+            if cycle.write or "wdata" in cycle.extra:
+                wdata = cycle.wdata if cycle.write else cycle.extra["wdata"]
+                wave(f"WDATA{bit}").set(rise + cycle.we_change_ns, (wdata >> bit) & 1)
         wave("WE").set(rise + cycle.we_change_ns, int(cycle.write))
         if cycle.we_end_ns is not None:
             wave("WE").set(rise + cycle.we_end_ns, 0)
@@ -194,8 +195,14 @@ def inputs_cycles():
     we_inside.we_end_ns = 1.5
     we_inside.tag, we_inside.tag_b = word, ~word & MASK
     we_inside.expect, we_inside.note = "-", "WE pulsed while CLK was high, content undefined"
+    # change WE and WDATA 0.3 ns after the fall that ends a write, where the word line is still open
+    write_window = search(word)
+    write_window.extra["wdata"] = ~word & MASK
+    write_window.we_change_ns = -(PERIOD_NS / 2 - 0.3)
+    write_window.note = "match, WE and WDATA changed 0.3 ns after the write cycle's fall"
     return [write(word), search(word), both_high, masked, masked_miss, early, late, late_miss,
-            margin_inside, after_margin, we_inside, write(word), search(word), search(word, 39)]
+            margin_inside, after_margin, we_inside, write(word), search(word), search(word, 39),
+            write(word), write_window, search(word, 0)]
 
 
 def power_cycles():
@@ -222,6 +229,13 @@ def headroom_cycles():
     return [write(word), search(word), search(word, BITS - 1), search(word), search(word, 0)]
 
 
+def restart_cycles():
+    rng = random.Random(2032)
+    word = pattern(rng)
+    searches = [search(word), search(word, BITS - 1), search(word), search(word, 0)]
+    return [write(word)] + searches * 7
+
+
 BENCHES = {
     "headroom": headroom_cycles,
     "standby": list,
@@ -231,6 +245,7 @@ BENCHES = {
     "inputs": inputs_cycles,
     "power": power_cycles,
     "noise_margin": noise_cycles,
+    "restart": restart_cycles,
 }
 
 
