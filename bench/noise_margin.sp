@@ -12,7 +12,9 @@ Vss VSS 0 0
 Rtest TEST VSS 1k
 
 * bench clock, 50 ps edges through 50 ohm
-Vclk clk_src 0 pulse(0 {vdd} 2n 50p 50p 1.95n 4n)
+* CLK is high at the operating point, so the held reference starts at its
+* settled DC level, then rises at 2 ns and every 4 ns after.
+Vclk clk_src 0 pulse({vdd} 0 0 50p 50p 1.95n 4n)
 Rclk clk_src CLK 50
 
 * bench latch on MISS

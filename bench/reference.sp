@@ -176,9 +176,11 @@ Vx xsense.x 0 {vdd/2}
 Vmiss MISS 0 0
 
 * bench clocks, 50 ps edges through 50 ohm, held high from 100 ns
-Vclk clk_src 0 pwl(0 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 8n {vdd} 8.05n 0 10n 0 10.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 16n {vdd} 16.05n 0 18n 0 18.05n {vdd} 20n {vdd} 20.05n 0 22n 0 22.05n {vdd} 24n {vdd} 24.05n 0 26n 0 26.05n {vdd} 28n {vdd} 28.05n 0 30n 0 30.05n {vdd} 32n {vdd} 32.05n 0 34n 0 34.05n {vdd} 36n {vdd} 36.05n 0 38n 0 38.05n {vdd} 40n {vdd} 40.05n 0 42n 0 42.05n {vdd} 44n {vdd} 44.05n 0 46n 0 46.05n {vdd} 48n {vdd} 48.05n 0 50n 0 50.05n {vdd} 52n {vdd} 52.05n 0 54n 0 54.05n {vdd} 56n {vdd} 56.05n 0 58n 0 58.05n {vdd} 60n {vdd} 60.05n 0 62n 0 62.05n {vdd} 64n {vdd} 64.05n 0 66n 0 66.05n {vdd} 68n {vdd} 68.05n 0 70n 0 70.05n {vdd} 72n {vdd} 72.05n 0 74n 0 74.05n {vdd} 76n {vdd} 76.05n 0 78n 0 78.05n {vdd} 80n {vdd} 80.05n 0 82n 0 82.05n {vdd} 84n {vdd} 84.05n 0 86n 0 86.05n {vdd} 88n {vdd} 88.05n 0 90n 0 90.05n {vdd} 92n {vdd} 92.05n 0 94n 0 94.05n {vdd} 96n {vdd} 96.05n 0 98n 0 98.05n {vdd})
+* Both start in evaluation, so the operating point is the settled DC state
+* and the clocked part shows only what clocking moves.
+Vclk clk_src 0 pwl(0 {vdd} 0.05n 0 2n 0 2.05n {vdd} 4n {vdd} 4.05n 0 6n 0 6.05n {vdd} 8n {vdd} 8.05n 0 10n 0 10.05n {vdd} 12n {vdd} 12.05n 0 14n 0 14.05n {vdd} 16n {vdd} 16.05n 0 18n 0 18.05n {vdd} 20n {vdd} 20.05n 0 22n 0 22.05n {vdd} 24n {vdd} 24.05n 0 26n 0 26.05n {vdd} 28n {vdd} 28.05n 0 30n 0 30.05n {vdd} 32n {vdd} 32.05n 0 34n 0 34.05n {vdd} 36n {vdd} 36.05n 0 38n 0 38.05n {vdd} 40n {vdd} 40.05n 0 42n 0 42.05n {vdd} 44n {vdd} 44.05n 0 46n 0 46.05n {vdd} 48n {vdd} 48.05n 0 50n 0 50.05n {vdd} 52n {vdd} 52.05n 0 54n 0 54.05n {vdd} 56n {vdd} 56.05n 0 58n 0 58.05n {vdd} 60n {vdd} 60.05n 0 62n 0 62.05n {vdd} 64n {vdd} 64.05n 0 66n 0 66.05n {vdd} 68n {vdd} 68.05n 0 70n 0 70.05n {vdd} 72n {vdd} 72.05n 0 74n 0 74.05n {vdd} 76n {vdd} 76.05n 0 78n 0 78.05n {vdd} 80n {vdd} 80.05n 0 82n 0 82.05n {vdd} 84n {vdd} 84.05n 0 86n 0 86.05n {vdd} 88n {vdd} 88.05n 0 90n 0 90.05n {vdd} 92n {vdd} 92.05n 0 94n 0 94.05n {vdd} 96n {vdd} 96.05n 0 98n 0 98.05n {vdd})
 Rclk clk_src CLK 50
-Vclkb clkb_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 10n {vdd} 10.05n 0 12n 0 12.05n {vdd} 14n {vdd} 14.05n 0 16n 0 16.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 22n {vdd} 22.05n 0 24n 0 24.05n {vdd} 26n {vdd} 26.05n 0 28n 0 28.05n {vdd} 30n {vdd} 30.05n 0 32n 0 32.05n {vdd} 34n {vdd} 34.05n 0 36n 0 36.05n {vdd} 38n {vdd} 38.05n 0 40n 0 40.05n {vdd} 42n {vdd} 42.05n 0 44n 0 44.05n {vdd} 46n {vdd} 46.05n 0 48n 0 48.05n {vdd} 50n {vdd} 50.05n 0 52n 0 52.05n {vdd} 54n {vdd} 54.05n 0 56n 0 56.05n {vdd} 58n {vdd} 58.05n 0 60n 0 60.05n {vdd} 62n {vdd} 62.05n 0 64n 0 64.05n {vdd} 66n {vdd} 66.05n 0 68n 0 68.05n {vdd} 70n {vdd} 70.05n 0 72n 0 72.05n {vdd} 74n {vdd} 74.05n 0 76n 0 76.05n {vdd} 78n {vdd} 78.05n 0 80n 0 80.05n {vdd} 82n {vdd} 82.05n 0 84n 0 84.05n {vdd} 86n {vdd} 86.05n 0 88n 0 88.05n {vdd} 90n {vdd} 90.05n 0 92n 0 92.05n {vdd} 94n {vdd} 94.05n 0 96n 0 96.05n {vdd} 98n {vdd} 98.05n 0)
+Vclkb clkb_src 0 pwl(0 0 0.05n {vdd} 2n {vdd} 2.05n 0 4n 0 4.05n {vdd} 6n {vdd} 6.05n 0 8n 0 8.05n {vdd} 10n {vdd} 10.05n 0 12n 0 12.05n {vdd} 14n {vdd} 14.05n 0 16n 0 16.05n {vdd} 18n {vdd} 18.05n 0 20n 0 20.05n {vdd} 22n {vdd} 22.05n 0 24n 0 24.05n {vdd} 26n {vdd} 26.05n 0 28n 0 28.05n {vdd} 30n {vdd} 30.05n 0 32n 0 32.05n {vdd} 34n {vdd} 34.05n 0 36n 0 36.05n {vdd} 38n {vdd} 38.05n 0 40n 0 40.05n {vdd} 42n {vdd} 42.05n 0 44n 0 44.05n {vdd} 46n {vdd} 46.05n 0 48n 0 48.05n {vdd} 50n {vdd} 50.05n 0 52n 0 52.05n {vdd} 54n {vdd} 54.05n 0 56n 0 56.05n {vdd} 58n {vdd} 58.05n 0 60n 0 60.05n {vdd} 62n {vdd} 62.05n 0 64n 0 64.05n {vdd} 66n {vdd} 66.05n 0 68n 0 68.05n {vdd} 70n {vdd} 70.05n 0 72n 0 72.05n {vdd} 74n {vdd} 74.05n 0 76n 0 76.05n {vdd} 78n {vdd} 78.05n 0 80n 0 80.05n {vdd} 82n {vdd} 82.05n 0 84n 0 84.05n {vdd} 86n {vdd} 86.05n 0 88n 0 88.05n {vdd} 90n {vdd} 90.05n 0 92n 0 92.05n {vdd} 94n {vdd} 94.05n 0 96n 0 96.05n {vdd} 98n {vdd} 98.05n 0)
 Rclkb clkb_src CLKB 50
 
 .tran 20p 300n 0 200p

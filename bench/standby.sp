@@ -6,17 +6,19 @@
 .include bench/dut.spice
 .include tests/cases/standby_stimulus.spice
 
-* supply, test select and a stopped clock
+* supply, test select and a clock stopped in precharge
+* CLK is high at the operating point, so the held reference starts at its
+* settled level, and stops low at 1 ns.
 Vdd VPWR 0 {vdd}
 Vss VSS 0 0
 Rtest TEST VSS 1k
-Vclk clk_src 0 0
+Vclk clk_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 Rclk clk_src CLK 50
 Xmiss_wire MISS VSS cparasitic c=5f
 Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 
-* take the mean over 20 ns once the start-up has settled
-.tran 50p 40n
-.meas tran supply_mean avg i(Vdd) from=20n to=40n
+* take the mean over the 20 ns from 20 ns after the stop
+.tran 50p 41n
+.meas tran supply_mean avg i(Vdd) from=21n to=41n
 .meas tran standby_ua param='-supply_mean*1e6'
 .end

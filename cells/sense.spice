@@ -7,25 +7,32 @@
 Xml_precharge ML CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
 
 * delay the preset release
-* FOOT, MI and G stay at VSS for about 0.15 ns after CLK rises, while the
-* tail wakes and kicks MI through the pair's gate capacitance and the clocked
-* foot injects its channel charge. The 0.35 um gates set the delay.
+* FOOT, MI and G stay at VSS for a few tens of ps after CLK rises, while the
+* tail wakes and the clocked foot injects its channel charge. The NAND sets
+* PRESET again as soon as CLK falls, so G is cleared early in precharge.
 Xdelay1_p clk_delay1 CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.35u
-Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.35u
+Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xdelay2_n clk_delay2 clk_delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-Xdelay3_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
-Xdelay3_n PRESET clk_delay2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xpreset_clock_p PRESET CLK VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
+Xpreset_delay_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
+Xpreset_clock_n PRESET CLK preset_stack VSS sg13_lv_nmos w=0.6u l=0.13u
+Xpreset_delay_n preset_stack clk_delay2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 
-* amplifier bias, on while CLK is high
-* The rhigh resistor sets about 10 uA through the 1/0.5 diode. VBP is held at
-* VSS while CLK is low, so the diode lifts it from below with a large current
-* and the main tail starts strong on the clock edge. The tails have their own
-* switches, so nothing flows while CLK is low.
-Xbias_diode VBP VBP VPWR VPWR sg13_lv_pmos w=1u l=0.5u
-Xbias_resistor VBP bias_low VSS rhigh w=0.5u l=16u
-Xbias_enable bias_low CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Xbias_reset VBP CLKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* amplifier bias and loop threshold
+* The rhigh resistor sets about 10 uA through the 1/0.5 diode, and the 6 kohm
+* rppd resistor below it gives VTH, about 60 mV, the threshold that both the
+* main and the replica loops regulate to. The branch runs while BIAS_OFF is
+* low. In precharge VBP is held at VSS with the head open, so nothing flows,
+* and the diode lifts VBP from below with a large current when the clock
+* rises, which starts the main tail strong.
+Xbias_head bias_source BIAS_OFF VPWR VPWR sg13_lv_pmos w=1u l=0.13u
+Xbias_diode VBP VBP bias_source VPWR sg13_lv_pmos w=1u l=0.5u
+Xbias_resistor VBP VTH VSS rhigh w=0.5u l=16u
+Xbias_threshold VTH VSS VSS rppd w=0.5u l=11.4u
+* 64 um^2 MIM holds VTH against the kick of both tails waking
+Xthreshold_hold VTH VSS cap_cmim w=8u l=8u
+Xbias_reset VBP BIAS_OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * delay the sampling
 * The held nodes are joined to their amplifier and bias sides only late in
@@ -36,6 +43,14 @@ Xsample_delay1_p sample_delay_b CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xsample_delay1_n sample_delay_b CLK VSS VSS sg13_lv_nmos w=0.15u l=8u
 Xsample_delay2_p SAMPLE sample_delay_b VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xsample_delay2_n SAMPLE sample_delay_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* stop the bias after sampling
+* BIAS_OFF rises only once both CLK and SAMPLE are low, so the bias and the
+* replica amplifier are still settled while the held nodes are being joined.
+Xbias_off_clock_p bias_off_stack CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xbias_off_sample_p BIAS_OFF SAMPLE bias_off_stack VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xbias_off_clock_n BIAS_OFF CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xbias_off_sample_n BIAS_OFF SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * hold the settled bias
 * The replica tail and the floor take VHOLD, sampled late in evaluation and
@@ -51,23 +66,24 @@ Xclocked_foot FOOT CLK MI VSS sg13_lv_nmos w=4u l=0.13u
 Xmi_preset MI PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * regulate MI
-* PMOS pair, because its gates work at MI near VSS. The 2:1 pair ratio sets
-* the loop threshold about 50 mV above VSS, so a full match leaves G low.
-* The 8/0.5 tail mirrors the bias eight times, about 60 uA at ss_hot, which
+* PMOS pair, because its gates work near VSS. MI is held at VTH, so the
+* mirror input works with 60 mV across it and a full match leaves G low.
+* The 12/0.5 tail mirrors the bias twelve times, about 90 uA at ss_hot, which
 * lifts G by 0.4 V within 0.3 ns. Its switch opens while CLK is low.
-Xtail_main_source tail_main_source VBP VPWR VPWR sg13_lv_pmos w=8u l=0.5u
+Xtail_main_source tail_main_source VBP VPWR VPWR sg13_lv_pmos w=12u l=0.5u
 Xtail_main_switch tail_main CLKB tail_main_source VPWR sg13_lv_pmos w=2u l=0.13u
-* 19.2/0.5 and 9.6/0.5 keep the pair in weak inversion, so 50 mV on MI steers
-* most of the tail, and give it about 1.3 mV of offset
-Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=19.2u l=0.5u
-Xpair_main_ref G VSS tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
+* 9.6/0.5 pair devices stay in weak inversion, so 50 mV on MI steers most of
+* the tail, and give about 1.4 mV of offset
+Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
+Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 * 8/0.5 loads hold pair_main low at the fast corner's tail current, so the
 * MI-side device stays saturated, and add about 1 mV of offset
 Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
 Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
 * G diode takes the amplifier current, so the loop has one slow pole at FOOT.
 Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
-Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* 1 um reset clears G quickly when CLK falls, so X recovers in precharge
+Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * cascode current mirror
 * 2/0.26 input and output, twins, small so the amplifier lifts G quickly
@@ -245,12 +261,13 @@ Xreplica_storage79 replica_middle79 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
 * RFOOT while CLK is low. Its gate at VPWR makes it the twin of the clocked
 * foot.
 Xreplica_foot RFOOT VPWR RMI VSS sg13_lv_nmos w=4u l=0.13u
-* 0.5/0.5 tail, a sixteenth of the main one, because the replica settles over
-* many cycles. Pair and loads are the main amplifier's twins.
+* 0.5/0.5 tail, a twenty-fourth of the main one, because the replica settles over
+* many cycles. It stays on until sampling ends. Pair and loads are the main
+* amplifier's twins, and both take VTH, so the two feet share one threshold.
 Xtail_replica_source tail_replica_source VHOLD VPWR VPWR sg13_lv_pmos w=0.5u l=0.5u
-Xtail_replica_switch tail_replica CLKB tail_replica_source VPWR sg13_lv_pmos w=1u l=0.13u
-Xpair_replica_mi pair_replica RMI tail_replica VPWR sg13_lv_pmos w=19.2u l=0.5u
-Xpair_replica_ref RGA VSS tail_replica VPWR sg13_lv_pmos w=9.6u l=0.5u
+Xtail_replica_switch tail_replica BIAS_OFF tail_replica_source VPWR sg13_lv_pmos w=1u l=0.13u
+Xpair_replica_mi pair_replica RMI tail_replica VPWR sg13_lv_pmos w=9.6u l=0.5u
+Xpair_replica_ref RGA VTH tail_replica VPWR sg13_lv_pmos w=9.6u l=0.5u
 Xload_replica_diode pair_replica pair_replica VSS VSS sg13_lv_nmos w=8u l=0.5u
 Xload_replica_out RGA pair_replica VSS VSS sg13_lv_nmos w=8u l=0.5u
 
@@ -304,14 +321,19 @@ Xmargin_inv_p MARGIN_B MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_n MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * comparison node
-* X has little capacitance, so one branch pulls it down quickly
-Xx_precharge X CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-* weak 0.15/0.5 hold keeps X low once MISS rises, and loses to the precharge
-Xx_hold X MISS VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+* 0.5 um precharge, a small drain on X
+Xx_precharge X CLK VPWR VPWR sg13_lv_pmos w=0.5u l=0.13u
+* 0.3/0.5 hold keeps X low once MISS rises, against the whole reference with
+* MARGIN high, and loses to the precharge
+Xx_hold X MISS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
-* MISS inverter
-* 0.6/0.2 ratio puts the threshold high, so MISS rises early as X falls
-Xmiss_p MISS X VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
-Xmiss_n MISS X VSS VSS sg13_lv_nmos w=0.2u l=0.13u
+* MISS gate
+* A NOR of X and CLKB, so MISS falls as soon as CLK does and never waits for
+* X to recover in precharge. The 2 um series PMOS put the threshold high, so
+* MISS rises early as X falls.
+Xmiss_clock_p miss_stack CLKB VPWR VPWR sg13_lv_pmos w=2u l=0.13u
+Xmiss_x_p MISS X miss_stack VPWR sg13_lv_pmos w=2u l=0.13u
+Xmiss_x_n MISS X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xmiss_clock_n MISS CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 .ends sense
