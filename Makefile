@@ -20,15 +20,22 @@ $(GENERATED): tools/gen_netlists.py
 stimulus: tools/gen_stimulus.py
 	$(PYTHON) tools/gen_stimulus.py
 
-# simulate the whole row at the typical corner
+# simulate the whole row at the typical corner: each input case's result, then the miss delay
 typical: netlists stimulus
+	$(SIGNOFF) sim $(CONFIG) inputs --corner tt
 	$(SIGNOFF) sim $(CONFIG) miss_delay --corner tt
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-test: netlists stimulus pytest signoff
+test: netlists stimulus layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
+
+# draw the sense leaf in Magic from the kit's device generators
+.PHONY: layout
+layout:
+	rm -f build/layout/sense.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sense.tcl </dev/null
+	test -s build/layout/sense.gds
 
 # every configuration in signoff/, the included limits files aside
 signoff:

@@ -7,12 +7,14 @@
 Xml_precharge ML CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
 
 * delay the preset release
-* FOOT, MI and G stay at VSS for a few tens of ps after CLK rises, while the
-* tail wakes and the clocked foot injects its channel charge. The NAND sets
-* PRESET again as soon as CLK falls, so G is cleared early in precharge.
+* FOOT, MI and G stay at VSS for about 0.1 ns after CLK rises, while the tail
+* and the load mirror wake and the clocked foot injects its channel charge.
+* Released earlier, G jumps with the tail burst and a full match fails at
+* ff_hot. The 0.2 um gates set the delay. The NAND sets PRESET again as soon
+* as CLK falls, so G is cleared early in precharge.
 Xdelay1_p clk_delay1 CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.2u
+Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.2u
 Xdelay2_n clk_delay2 clk_delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 Xpreset_clock_p PRESET CLK VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
 Xpreset_delay_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u

@@ -71,11 +71,11 @@ and a script check found no other pair of names that differ only in case.
 Miss delay at ss_hot
 --------------------
 
-The far-end miss delay is 1.90 ns at ss_hot on the schematic (miss_delay
-bench), against 1.2 ns. The headroom bench shows FOOT at 0.23 V when MISS
-rises, 0.66 ns from the clock edge to FOOT at 0.1 V, and the amplifier output
-G rising slowly, because its tail gives only a few microamperes at 1.08 V. The
-row stays open.
+The far-end miss delay was 1.90 ns at ss_hot on the schematic (miss_delay
+bench), against 1.2 ns. The waveforms showed MI rising to 0.2 V while G rose
+at about 0.3 V/ns, because the tail (a 1/0.5 PMOS switched by CLKB) gave only a
+few microamperes at 1.08 V. The tail is now a current source mirrored from a
+clocked rhigh bias. The steps that followed are the entries below.
 
 Held reference pumped above its DC level
 ----------------------------------------
@@ -90,7 +90,8 @@ A passive diode in place of the replica amplifier still left RG at 0.30 V, so
 the amplifier is not the cause. The likely cause is the switched common
 source of the replica devices: it floats up while CLK is low, couples RG up
 through about 16 fF of gate-source capacitance, and is reset in every
-evaluation. The fix is open and the rows it affects stand in signoff/pending.
+evaluation. The sources are now tied to VSS, the replica foot and mirror chain
+run continuously, and only the held gate is sampled, so the cause is gone.
 
 Late MISS at ss_hot
 -------------------
@@ -108,3 +109,99 @@ tt and 5 % at ss_hot. Once the bench held the row through an open word line,
 it read no overshoot at any corner, with the mirrored current still moving at
 the end of the window. The bench shows no ringing, but it does not show a
 settled loop, and a loop-gain run stays open.
+
+Tail current from the bias alone
+--------------------------------
+
+With the tail mirrored four times from a sampled bias, G still rose at only
+0.45 V/ns at ss_hot and the miss delay was 1.87 ns. The PMOS sample switch of
+the first bias could not pass the 0.42 V diode level, and the sampled VBP then
+took several cycles to settle from VPWR. VBP is now held at VSS in precharge,
+so the diode lifts it with a large current at the clock edge and the tail
+starts strong.
+
+Pair in strong inversion
+------------------------
+
+With 2.4/0.26 and 1.2/0.26 pair devices and a 60 uA tail, both pair devices
+ran in moderate to strong inversion, 0.1 V on MI steered only about 8% of the
+tail into G, and the delay stayed near 1.8 ns. Pair devices of 19.2/0.5 and
+then 9.6/0.5 stay in weak inversion and brought the delay to 1.2 to 1.3 ns
+(miss_delay bench, ss_hot, one run each).
+
+Loads that cut off the pair at the fast corner
+----------------------------------------------
+
+With 2/0.26 NMOS loads and the larger tail, the load diode rose to 0.4 V at
+ff_hot, the MI-side pair device left saturation, and G stood at 0.28 V with
+no current into FOOT. The idle mirror output came to 0.2 to 0.6 of the
+reference (discrimination bench, 30 samples). Wider loads of 8/0.5 cured it.
+They were later cut to 4/0.5, because the larger gate load delayed the load
+mirror's wake-up.
+
+Reference spread at the slow corner
+-----------------------------------
+
+The replica was regulated at the pair's ratio threshold, which the operating
+points put at 1 to 13 mV, at or below kT/q. The replica input device then ran
+in triode, its outputs copied 9 to 111 times its current, and a millivolt of
+amplifier offset moved the reference by 5 to 16% (read from operating-point
+runs at ff_hot, ss_hot and tt). The reference at ss_hot spread from 0.4 to
+2.5 uA over 30 samples. A 4/1 replica mirror made it worse (3.7 to 12.7 uA).
+Both loops now regulate to one threshold VTH, about 45 to 60 mV, set by an
+rppd resistor under the bias resistor, and the reference at ss_hot spreads
+from 1.6 to 1.8 uA (discrimination bench, 30 samples).
+
+A bias floor in the reference
+-----------------------------
+
+At the cold and slow corners the leakage replica gives a reference that is
+small and spreads with the amplifier offsets. A PMOS floor from the held bias
+was added to the reference and to the MARGIN output. At ff_hot it is about a
+quarter of the reference, so the replica part stays above half.
+
+Clocked reference away from its DC value
+----------------------------------------
+
+The clocked-reference bench read 0.2 to 3 times the DC reference while the
+design went through these states: VBP and the floor rising through each
+evaluation, RGA collapsing to VSS in precharge and sharing its charge with RG
+when the sample switch closed, the return-mirror diode reset to VPWR in each
+precharge, and the replica input kicked by the replica tail waking. The fixes
+taken were a held VHOLD for the floor and the replica tail, a late SAMPLE
+clock, a continuous replica chain and the shared threshold. The row is met at
+ff_hot and still open at the other corners (signoff/pending).
+
+Preset delay
+------------
+
+Gates of 1 um in the preset delay chain released FOOT, MI and G about 1 ns
+after the clock edge at ss_hot, and MISS never rose within the evaluation.
+Gates of 0.35 um still cost 0.3 ns. The chain now uses 0.2 um gates, and a
+NAND with CLK sets PRESET again as soon as CLK falls.
+
+Bias current in precharge
+-------------------------
+
+The first clocked bias reset VBP to VSS while the 1/0.5 diode was still tied
+to VPWR, so 25 to 55 uA flowed through the diode and the reset device during
+every precharge and the whole clock stop (design review of the revised sense,
+operating-point runs). A head switch now opens the branch before VBP is reset.
+
+MISS high in precharge at the slow corners
+------------------------------------------
+
+At ss_hot and sf_cold MISS was still at 0.2 to 1.1 V 0.5 ns after CLK fell,
+because G had to be cleared and X recharged before the MISS inverter could
+switch (inputs bench). MISS is now a NOR of X and CLKB, so it falls with the
+clock, and the hold device then lets X go.
+
+Standby bench from an undefined held state
+------------------------------------------
+
+The standby bench read 56 uA at ff_hot, most of it the bias current in
+precharge above. The bench also started from an operating point with CLK low,
+where the held nodes float and the solver places them freely, so it could not
+show the replica's own standby current. The clocked benches and the standby
+bench now start with CLK high, so the operating point has the held reference
+at its settled level, and the standby bench stops the clock at 1 ns.
