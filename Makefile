@@ -8,7 +8,7 @@ CONFIG := signoff/mudtagmatch.toml
 GENERATED := cells/tag_row.spice cells/mudtagmatch.spice bench/dut.spice \
 	bench/dut_probe.spice bench/mudtagmatch_probe.spice
 
-.PHONY: all netlists stimulus typical test pytest signoff crossings clean
+.PHONY: all netlists stimulus typical test pytest signoff crossings clean rules
 
 all: typical
 
@@ -25,7 +25,7 @@ typical: netlists stimulus
 	$(SIGNOFF) sim $(CONFIG) inputs --corner tt
 	$(SIGNOFF) sim $(CONFIG) miss_delay --corner tt
 
-test: netlists stimulus layout pytest signoff
+test: netlists stimulus layout rules pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -37,6 +37,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sense.tcl </dev/null
 	test -s build/layout/sense.gds
 
+# measure LU.b and the wide-line spacing rules on the drawn sense
+rules: layout
+	$(PYTHON) tools/kit_rules.py build/layout/sense.gds --top sense
+
 # every configuration in signoff/, the included limits files aside
 signoff:
 	@for config in signoff/*.toml; do \
@@ -47,12 +51,13 @@ signoff:
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 
-# run the shortest whole-row bench at the range crossings that CI does not cover
+# run the short whole-row benches at the range crossings that CI does not cover
+CROSSINGS := slow_cold fast_hot_low typical_cold typical_hot fast_wcs_passives slow_bcs_passives
 crossings: netlists stimulus
-	$(SIGNOFF) sim $(CONFIG) headroom --corner ss_hot --at temp=-20 --out build/crossing_slow_cold
-	$(SIGNOFF) sim $(CONFIG) headroom --corner ff_hot --at vdd=1.08 --out build/crossing_fast_hot_low
-	$(SIGNOFF) sim $(CONFIG) headroom --corner tt --at temp=-20 --out build/crossing_typical_cold
-	$(SIGNOFF) sim $(CONFIG) headroom --corner tt --at temp=110 --out build/crossing_typical_hot
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim bench/crossings.toml headroom --corner $$corner --out build/crossings/headroom_$$corner || exit 1; \
+		$(SIGNOFF) sim bench/crossings.toml inputs --corner $$corner --out build/crossings/inputs_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

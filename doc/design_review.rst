@@ -6,7 +6,8 @@ and who had only the requirements and the plan. They worked concrete cases by
 reading and arithmetic. A second reading of the plan added the last two rows.
 The table keeps each finding, the fix taken into the plan or the design, and
 the test or run that covers it. "Pending" means the covering part is not built
-yet and stands in signoff/pending.
+yet and stands in signoff/pending. Rows 12 to 18 come from the later readings
+of the plan, and the last table from the review of the revised sense.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,7 @@ yet and stands in signoff/pending.
        amplifier around the mirror input, so it rises far less than a diode
        input would (doc/failures.rst records the stages tried)
      - headroom bench (foot_at_miss, foot_rise rows) at tt, ss_hot, sf_cold;
-       miss_delay bench after a write that flips every bit. Both miss at
-       ss_hot and are pending
+       miss_delay bench after a write that flips every bit
    * - 3
      - Full match at ff_hot, fs_hot, ss_hot: a pre-biased input leaves a
        standing mirror current larger than the reference
@@ -50,8 +50,10 @@ yet and stands in signoff/pending.
      - serious
      - replica gate and return-mirror gate are sampled in evaluation and held
        on MIM capacitors; nothing in the replica conducts while CLK is low
-     - noise_margin bench clocked at 250 MHz; margin bench clocked; the run
-       after a clock restart is pending (restart row)
+     - noise_margin bench clocked at 250 MHz; margin bench clocked;
+       restart_low and restart_high benches (cycles to correct results after
+       a restart from either rail); reference bench (clocked over DC
+       reference)
    * - 5
      - Power at tt: clock and gating take 0.12 to 0.19 mW, so the estimate is
        0.42 to 0.46 mW
@@ -99,9 +101,10 @@ yet and stands in signoff/pending.
        drifted and the self-test decides PASS on an unsettled reference
      - serious
      - the sequencer must wait the stated number of cycles before its first
-       search; a bench must stop the clock, restart it and check searches
-       after that count
-     - pending (restart row, and the rule is in the sequencer's description)
+       search; a bench must restart the row from held nodes at either rail
+       and count the cycles to correct results
+     - restart_low and restart_high benches at every corner; the sequencer's
+       wait is pending with the sequencer
    * - 13
      - A MARGIN switch stuck off leaves the reference unchanged, and the
        margin bench reads 0 all the same
@@ -109,6 +112,42 @@ yet and stands in signoff/pending.
      - reference with MARGIN high over low is measured
      - discrimination bench, margin_ratio held between 1.9 and 2.1 at every
        corner over 30 samples
+   * - 14
+     - The replica leaks into RFOOT for the whole period but reaches the
+       mirror only while CLK is high, so a held gate copies about twice the
+       leakage
+     - serious
+     - the replica foot and mirror chain now run through precharge, so no
+       charge collects on RFOOT; only the replica gate is sampled, late in
+       evaluation
+     - reference bench, clocked over DC reference (reference_clocked row)
+   * - 15
+     - Stopping the foot once MISS rises saves almost no supply charge
+     - serious
+     - no foot stop; the tail is bias-set and the power bench reports the
+       sense by block
+     - power bench
+   * - 16
+     - The idle-output row would fail at the nominal point
+     - checked, wrong
+     - none: the discrimination bench's idle state holds ML at VSS
+     - idle_mirror row
+   * - 17
+     - After power-up or a long stop the held nodes sit anywhere, and the
+       restart count must be simulated, set at the hot corners
+     - serious
+     - restart benches start from the held gates at either rail and from a
+       charged replica foot
+     - restart_low and restart_high rows at every corner
+   * - 18
+     - Lumping the neighbour rows alone does not reach the 30 minute aim, and
+       reltol 1e-3 would undo the cure for 'timestep too small'
+     - serious
+     - neighbour rows lumped into one device of seven times the width per
+       line, a 100 ps maximum time step, reltol kept at 1e-4 (miss_delay at
+       ss_hot moved from 1.9002 to 1.9030 ns on the first-cut sense)
+     - README bench times and the measured CI time
+
 
 Review of the regulated mirror input
 ------------------------------------
@@ -191,3 +230,81 @@ Checked and found sound by the reviewer: the standby of the new devices
 (about 25 nA at ff_hot), the direction of the preset release kicks, the
 amplifier wake-up without a glitch on G, the main loop's phase margin during a
 miss, and the size of the MIM hold capacitors.
+
+Review of the revised sense
+---------------------------
+
+The sense was revised to close the corners (bias-set tails, wide pair, held
+bias and replica gate, a continuous replica chain, a bias floor). A reviewer
+who had no part in the revision read the requirements, the plan and the
+netlist, and checked the arithmetic with a few operating-point runs of a
+probed copy of the sense at ff_hot, ss_hot and tt. No transient was run in the
+review. The fix column gives what the design took.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - S1
+     - The VBP reset pulled the bias diode's gate to VSS with its source at
+       VPWR, so 25 to 55 uA flowed through every precharge and clock stop
+     - blocking
+     - a head switch opens the bias branch before VBP is reset
+     - standby bench, which now stops the clock after a settled start;
+       power bench by block
+   * - S2
+     - The replica chain runs through a clock stop, and with the replica input
+       in triode it drew 2.4 uA at ff_hot, which the standby bench could not
+       see from its floating start
+     - blocking
+     - the shared threshold brings the chain back to twice the bank
+       leakage; the standby bench starts with the held reference settled
+     - standby bench at ff_hot
+   * - S3
+     - The 0.15/0.5 X hold lost to a reference of 15 to 30 uA at ff_hot, so
+       MISS could fall before the latch sampled, with MARGIN high above all
+     - blocking
+     - the reference is back near its planned size (shared threshold), the
+       hold is 0.3/0.5, and MISS is a NOR of X and CLKB
+     - inputs bench (MARGIN-high miss), function bench at every corner
+   * - S4
+     - The replica was regulated at 1 to 13 mV, so its input ran in triode,
+       its gain was 9 to 111 instead of 1, and each millivolt of offset moved
+       the reference by 5 to 16 %
+     - serious
+     - both loops regulate to one threshold VTH from an rppd resistor under
+       the bias resistor
+     - discrimination bench over 30 samples at every corner
+   * - S5
+     - The held VHOLD and RG were sampled off their DC values (VBP still
+       rising, reset starting before the sample switch opened, replica input
+       kicked by its tail), so the clocked reference was 2 to 3 times the DC
+       one
+     - serious
+     - BIAS_OFF stops the bias and the replica tail only after SAMPLE falls;
+       a MIM on VTH; the remaining difference stands open
+     - reference bench, reference_clocked row
+   * - S6
+     - The sense takes about 0.074 mW at tt from DC currents alone
+     - serious
+     - the precharge current is gone (S1); the main tail is still mirrored
+       twelve times from the bias, and power stands open
+     - power bench by block at tt
+   * - S7
+     - The branch-level loop transconductance is about 0.2 mS at ss_hot, so
+       the mirror passes 80 % of a branch in about 0.8 ns, not 0.3 ns
+     - serious
+     - none yet: the tail burst at the clock edge lifts G faster than the
+       small-signal figure, and the miss delay stands at its measured value
+     - miss_delay and headroom benches at ss_hot
+
+Checked and found sound by the reviewer: the MARGIN ratio (2.00 at ff_hot and
+ss_hot), the floor's share at ff_hot (26 %, so the replica part is 74 %), the
+idle mirror output (1.8 % of the reference at ff_hot), the DC foot headroom
+with 20 uA into FOOT (0.11 to 0.14 V), the branch-level phase margin at ff_hot
+(above 70 degrees), and the polarity of the preset release.

@@ -1,0 +1,545 @@
+# Sense leaf layout
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set build [file join $root build layout]
+file mkdir $build
+foreach stale [glob -nocomplain -directory $build *.mag *.gds] {file delete $stale}
+cd $build
+
+# Devices: name, type (n, p, rhigh, rppd or c for MIM), total w, l, fingers,
+# group, row, then the drain, gate and source nets. A capacitor gives its top
+# plate as drain and its bottom plate as source, and a resistor its two ends.
+# A grouped device is split into single fingers of its group's unit width,
+# which are placed in common centroid with a dummy at each end of the row.
+set devices {
+    {Xml_precharge        p     1    0.13 1 -              logic_p      ML              CLK          VPWR}
+    {Xdelay1_p            p     0.3  0.13 1 -              logic_p      clk_delay1      CLK          VPWR}
+    {Xdelay1_n            n     0.15 0.2  1 -              logic_n      clk_delay1      CLK          VSS}
+    {Xdelay2_p            p     0.3  0.2  1 -              logic_p      clk_delay2      clk_delay1   VPWR}
+    {Xdelay2_n            n     0.15 0.13 1 -              logic_n      clk_delay2      clk_delay1   VSS}
+    {Xpreset_clock_p      p     0.6  0.13 1 -              logic_p      PRESET          CLK          VPWR}
+    {Xpreset_delay_p      p     0.6  0.13 1 -              logic_p      PRESET          clk_delay2   VPWR}
+    {Xpreset_clock_n      n     0.6  0.13 1 -              logic_n      PRESET          CLK          preset_stack}
+    {Xpreset_delay_n      n     0.6  0.13 1 -              logic_n      preset_stack    clk_delay2   VSS}
+    {Xbias_head           p     1    0.13 1 -              logic_p      bias_source     BIAS_OFF     VPWR}
+    {Xbias_diode          p     1    0.5  1 -              logic_p      VBP             VBP          bias_source}
+    {Xbias_resistor       rhigh 0.5  16   1 -              bias         VBP             -            VTH}
+    {Xbias_threshold      rppd  0.5  11.4 1 -              bias         VTH             -            VSS}
+    {Xbias_reset          n     0.3  0.13 1 -              bias         VBP             BIAS_OFF     VSS}
+    {Xbias_off_clock_p    p     0.3  0.13 1 -              logic_p      bias_off_stack  CLK          VPWR}
+    {Xbias_off_sample_p   p     0.3  0.13 1 -              logic_p      BIAS_OFF        SAMPLE       bias_off_stack}
+    {Xbias_off_clock_n    n     0.15 0.13 1 -              logic_n      BIAS_OFF        CLK          VSS}
+    {Xbias_off_sample_n   n     0.15 0.13 1 -              logic_n      BIAS_OFF        SAMPLE       VSS}
+    {Xsample_delay1_p     p     0.3  0.13 1 -              logic_p      sample_delay_b  CLK          VPWR}
+    {Xsample_delay1_n     n     0.15 8    1 -              logic_n      sample_delay_b  CLK          VSS}
+    {Xsample_delay2_p     p     0.3  0.13 1 -              logic_p      SAMPLE          sample_delay_b VPWR}
+    {Xsample_delay2_n     n     0.15 0.13 1 -              logic_n      SAMPLE          sample_delay_b VSS}
+    {Xbias_sample         n     0.3  0.13 1 -              bias         VBP             SAMPLE       VHOLD}
+    {Xbias_hold           c     4    4    1 -              caps         VPWR            -            VHOLD}
+    {Xthreshold_hold      c     8    8    1 -              caps         VTH             -            VSS}
+    {Xfoot_preset         n     2    0.13 2 -              main         FOOT            PRESET       VSS}
+    {Xclocked_foot        n     4    0.13 4 -              main         FOOT            CLK          MI}
+    {Xmi_preset           n     0.5  0.13 1 -              main         MI              PRESET       VSS}
+    {Xtail_main_source    p     12   0.5  6 -              pair_main    tail_main_source VBP         VPWR}
+    {Xtail_main_switch    p     2    0.13 2 -              pair_main    tail_main       CLKB         tail_main_source}
+    {Xpair_main_mi        p     9.6  0.5  1 pair_main      pair_main    pair_main       MI           tail_main}
+    {Xpair_main_ref       p     9.6  0.5  1 pair_main      pair_main    G               VTH          tail_main}
+    {Xload_main_diode     n     8    0.5  4 -              loads        pair_main       pair_main    VSS}
+    {Xload_main_out       n     8    0.5  4 -              loads        G               pair_main    VSS}
+    {Xgate_diode          n     1    0.26 1 -              main         G               G            VSS}
+    {Xgate_reset          n     1    0.13 1 -              main         G               PRESET       VSS}
+    {Xmirror_in           n     2    0.26 1 mirror_main    main         MI              G            VSS}
+    {Xmirror_out          n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
+    {Xmirror_cascode      n     1    0.13 1 -              main         X               VPWR         mirror_drain}
+    {Xreplica_foot        n     4    0.13 4 -              replica      RFOOT           VPWR         RMI}
+    {Xtail_replica_source p     0.5  0.5  1 -              pair_replica tail_replica_source VHOLD    VPWR}
+    {Xtail_replica_switch p     1    0.13 1 -              pair_replica tail_replica    BIAS_OFF     tail_replica_source}
+    {Xpair_replica_mi     p     9.6  0.5  1 pair_replica   pair_replica pair_replica    RMI          tail_replica}
+    {Xpair_replica_ref    p     9.6  0.5  1 pair_replica   pair_replica RGA             VTH          tail_replica}
+    {Xload_replica_diode  n     8    0.5  4 -              loads        pair_replica    pair_replica VSS}
+    {Xload_replica_out    n     8    0.5  4 -              loads        RGA             pair_replica VSS}
+    {Xreplica_sample      n     0.3  0.13 1 -              replica      RGA             SAMPLE       RG}
+    {Xreplica_hold        c     8    8    1 -              caps         RG              -            VSS}
+    {Xreplica_gate_diode  n     1    0.26 1 -              replica      RGA             RG           VSS}
+    {Xreplica_in          n     2    0.26 1 mirror_replica replica      RMI             RG           VSS}
+    {Xreplica_out0        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out1        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_cascode     n     2    0.13 2 -              replica      return_gate     VPWR         replica_drain}
+    {Xreturn_diode        p     2    1    1 mirror_return  return       return_gate     return_gate  VPWR}
+    {Xreturn_hold         c     8    8    1 -              caps         VPWR            -            return_gate}
+    {Xreturn_out0         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
+    {Xreturn_out1         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
+    {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
+    {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
+    {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
+    {Xfloor               p     0.4  1    1 -              logic_p      reference_drain VHOLD        VPWR}
+    {Xreturn_series       p     0.3  0.13 1 -              return       X               VSS          reference_drain}
+    {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
+    {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
+    {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
+    {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
+    {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
+    {Xmargin_floor        p     0.4  1    1 -              logic_p      margin_drain    VHOLD        VPWR}
+    {Xmargin_switch       p     0.3  0.13 1 -              return       X               MARGIN_B     margin_drain}
+    {Xmargin_inv_p        p     0.3  0.13 1 -              logic_p      MARGIN_B        MARGIN       VPWR}
+    {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}
+    {Xx_precharge         p     0.5  0.13 1 -              logic_p      X               CLK          VPWR}
+    {Xx_hold              n     0.3  0.5  1 -              logic_n      X               MISS         VSS}
+    {Xmiss_clock_p        p     2    0.13 2 -              logic_p      miss_stack      CLKB         VPWR}
+    {Xmiss_x_p            p     2    0.13 2 -              logic_p      MISS            X            miss_stack}
+    {Xmiss_x_n            n     0.3  0.13 1 -              logic_n      MISS            X            VSS}
+    {Xmiss_clock_n        n     0.5  0.13 1 -              logic_n      MISS            CLKB         VSS}
+}
+
+# Common-centroid groups: unit width, and the row that takes the mirror half
+# of a group folded over two rows
+set groups {
+    mirror_main    {1.0}
+    mirror_replica {1.0}
+    pair_main      {2.4}
+    pair_replica   {2.4}
+    mirror_return  {1.0 return_mirror}
+}
+
+# Replica bank: identical two-device stacks from VPWR to RFOOT, the search
+# device gated by VSS and the storage device by VPWR. The middle node is left
+# on its contact.
+set bank {count 80 per_row 16 w 0.5 l 0.13 columns {VPWR . RFOOT} gates {VSS VPWR}}
+
+# Rows from the bottom up, after the bank rows
+set rows {replica n main n loads n logic_n n bias n pair_main p pair_replica p return p return_mirror p logic_p p}
+
+set ports {ML FOOT CLK CLKB MARGIN MISS VPWR VSS}
+set rails {n VSS p VPWR}
+
+# Pitches and clearances in um
+set left 2.0
+set diffusion_gap 0.5
+set track_pitch 0.5
+set trunk_pitch 0.6
+
+proc um {value} {format %.3fum [expr {round($value * 200.0) / 200.0}]}
+
+proc paint_box {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc select_bbox {type} {
+    box values -50um -50um 50um 50um
+    select area $type
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# Draw one transistor variant in its own cell and measure its contacts
+proc device_cell {type w l fingers {join 1}} {
+    global cells
+    set join [expr {$join && $fingers > 1}]
+    set name [string map {. p} [format "%smos_w%g_l%g_f%d_j%d" $type $w $l $fingers $join]]
+    if {[info exists cells($name)]} {return $cells($name)}
+    set kind [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+    cellname create $name
+    load $name
+    set parameters [dict merge [sg13g2::${kind}_defaults] [list w $w l $l nf $fingers \
+        topc 0 botc 1 viagate 0 conn_gates $join doports 0]]
+    # Narrow the gate contact of a narrow long device and move it out, since the
+    # generator leaves its Metal1 too close to the dogbone drain contact
+    if {$w < 0.3 && $l >= 0.3} {set parameters [dict merge $parameters {polycov 50 gate_to_polycont 0.3}]}
+    sg13g2::${kind}_draw $parameters
+    select top cell
+    set bbox [box values]
+    lassign [select_bbox [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]] cx1 cy1 cx2 cy2
+    lassign [select_bbox polycont] gx1 gy1 gx2 gy2
+    save $name
+    load sense
+    set first [expr {$cx1 + 0.08}]
+    set pitch [expr {($cx2 - 0.08 - $first) / $fingers}]
+    set columns {}
+    set gates {}
+    for {set column 0} {$column <= $fingers} {incr column} {
+        lappend columns [expr {$first + $column * $pitch}]
+        if {$column < $fingers} {lappend gates [expr {$first + ($column + 0.5) * $pitch}]}
+    }
+    set cells($name) [dict create name $name orient 0 bbox $bbox columns $columns gates $gates \
+        contact_y [expr {($cy1 + $cy2) / 2.0}] gate_y [expr {($gy1 + $gy2) / 2.0}] \
+        left [expr {$cx1 - 0.07}] right [expr {$cx2 + 0.07}]]
+    return $cells($name)
+}
+
+# Draw a poly resistor, turned to lie along its row, with a contact at each end
+proc resistor_cell {model w l} {
+    global cells
+    set name [string map {. p} [format "%s_w%g_l%g" $model $w $l]]
+    if {[info exists cells($name)]} {return $cells($name)}
+    cellname create $name
+    load $name
+    sg13g2::${model}_draw [dict merge [sg13g2::${model}_defaults] [list w $w l $l guard 0 bar 0 doports 0]]
+    lassign [select_bbox poly] px1 py1 px2 py2
+    lassign [select_bbox polycont] - - - cy2
+    save $name
+    load sense
+    set head [expr {$cy2 - 0.08}]
+    set cells($name) [dict create name $name orient 90 bbox [list $py1 $px1 $py2 $px2] \
+        columns [list [expr {-$head}] $head] gates {} contact_y 0 gate_y -0.8 \
+        left [expr {$py1 - 0.5}] right [expr {$py2 + 0.5}]]
+    return $cells($name)
+}
+
+# Draw an N-well tie on VPWR with its left edge at x
+proc well_tie {x gate_line} {
+    upvar stubs stubs
+    paint_box nsd $x [expr {$gate_line + 0.3}] [expr {$x + 1.0}] [expr {$gate_line + 1.3}]
+    paint_box nsc [expr {$x + 0.2}] [expr {$gate_line + 0.5}] [expr {$x + 0.8}] [expr {$gate_line + 1.1}]
+    set tie_x [expr {$x + 0.5}]
+    paint_box via1 [expr {$tie_x - 0.1}] [expr {$gate_line + 0.7}] [expr {$tie_x + 0.1}] [expr {$gate_line + 0.9}]
+    paint_box m2 [expr {$tie_x - 0.1}] [expr {$gate_line + 0.65}] [expr {$tie_x + 0.1}] [expr {$gate_line + 0.9}]
+    lappend stubs [list sd VPWR $tie_x [expr {$gate_line + 0.8}]]
+}
+
+# Tell whether a trunk at x would crowd one already placed
+proc slot_taken {trunks x} {
+    foreach trunk $trunks {
+        if {abs([lindex $trunk 1] - $x) < $::trunk_pitch + 0.05} {return 1}
+    }
+    return 0
+}
+
+# Expand units in mirror order so that every device shares one centroid
+proc centroid {members} {
+    set half {}
+    set middle {}
+    foreach {name count} $members {
+        for {set unit 0} {$unit < $count / 2} {incr unit} {
+            lappend half [list [expr {($unit + 0.5) / ($count / 2)}] [llength $half] $name]
+        }
+        if {$count % 2} {lappend middle $name}
+    }
+    set order {}
+    foreach entry [lsort -real -index 0 [lsort -integer -index 1 $half]] {
+        lappend order [lindex $entry 2]
+    }
+    return [concat $order $middle [lreverse $order]]
+}
+
+puts "sense: reading the device table"
+cellname create sense
+load sense
+
+# Build each row's items: a cell with the nets of its columns and gates
+foreach {row type} $rows {set items($row) {}}
+foreach entry $devices {
+    set terminals([lindex $entry 0]) [lrange $entry 7 9]
+}
+set done {}
+set capacitors {}
+foreach entry $devices {
+    lassign $entry name type w l fingers group row drain gate source
+    if {$type ne "c" && ![info exists items($row)]} {error "$name is in row $row, which is not in the row list"}
+    if {$type eq "c"} {
+        lappend capacitors [list $name $w $l $drain $source]
+        continue
+    }
+    if {$type in {rhigh rppd}} {
+        lappend items($row) [list [resistor_cell $type $w $l] [list $drain $source] {}]
+        continue
+    }
+    if {$group eq "-"} {
+        set cell [device_cell $type [expr {double($w) / $fingers}] $l $fingers]
+        set columns {}
+        for {set column 0} {$column <= $fingers} {incr column} {
+            lappend columns [expr {$column % 2 ? $source : $drain}]
+        }
+        set gates [lrepeat $fingers .]
+        lset gates [expr {$fingers / 2}] $gate
+        lappend items($row) [list $cell $columns $gates]
+        continue
+    }
+    if {$group in $done} continue
+    lappend done $group
+    lassign [dict get $groups $group] unit second_row
+
+    # Pool the members that share all their nets, since they are one device to the circuit
+    set members {}
+    foreach other $devices {
+        lassign $other member _ width _ _ member_group
+        if {$member_group ne $group} continue
+        set count [expr {round($width / $unit)}]
+        if {abs($count * $unit - $width) > 1e-6} {error "$member: w $width is no multiple of the $group unit $unit"}
+        dict incr members $terminals($member) $count
+    }
+    set pattern [centroid $members]
+    puts "sense: $group in common centroid, by drain: [lmap nets $pattern {lindex $nets 0}]"
+
+    # Fold the pattern's mirror half into a second row, if the group has one
+    set cell [device_cell $type $unit $l 1]
+    set rail [dict get $rails $type]
+    set dummy [list $cell [list $rail $rail] [list $rail]]
+    set halves [list $row $pattern]
+    if {$second_row ne ""} {
+        set half [expr {[llength $pattern] / 2}]
+        set halves [list $row [lrange $pattern 0 $half-1] $second_row [lrange $pattern $half end]]
+    }
+    foreach {place units} $halves {
+        lappend items($place) $dummy
+        foreach nets $units {
+            lassign $nets drain gate source
+            lappend items($place) [list $cell [list $drain $source] [list $gate]]
+        }
+        lappend items($place) $dummy
+    }
+}
+
+# Fill the bank rows with identical stacks
+set bank_rows {}
+set stack [device_cell n [dict get $bank w] [dict get $bank l] 2 0]
+for {set index 0} {$index < [dict get $bank count]} {incr index} {
+    set row bank[expr {$index / [dict get $bank per_row]}]
+    if {$row ni $bank_rows} {
+        lappend bank_rows $row
+        set items($row) {}
+    }
+    lappend items($row) [list $stack [dict get $bank columns] [dict get $bank gates]]
+}
+set all_rows {}
+foreach row $bank_rows {lappend all_rows $row n}
+set all_rows [concat $all_rows $rows]
+
+# Place rows with a gate channel below and a source-drain channel above each
+set y 2.0
+set channels {}
+foreach {row type} $all_rows {
+    puts "sense: placing row $row ([llength $items($row)] items) at y = [um $y]"
+    set gate_nets {}
+    foreach item $items($row) {
+        foreach net [lindex $item 2] {
+            if {$net ne "." && $net ni $gate_nets} {lappend gate_nets $net}
+        }
+    }
+    set gate_tracks {}
+    foreach net $gate_nets {
+        set track_y($row,gate,$net) [expr {$y + 0.3 + [llength $gate_tracks] * $track_pitch}]
+        lappend gate_tracks $net
+    }
+    set via_y [expr {$y + 0.3 + ([llength $gate_tracks] - 1) * $track_pitch + 0.5}]
+    set gate_line [expr {$via_y + 0.6}]
+    set x $left
+    set top $gate_line
+    set bottom $gate_line
+    set stubs {}
+
+    # Tie the well of a PMOS row at both ends
+    if {$type eq "p"} {
+        set well_left [expr {$x - 0.4}]
+        set top [expr {$gate_line + 1.6}]
+        well_tie $x $gate_line
+        set x [expr {$x + 1.0 + 0.6}]
+    }
+
+    foreach item $items($row) {
+        lassign $item cell columns gates
+        set origin_x [expr {$x - [dict get $cell left]}]
+        set origin_y [expr {$gate_line - [dict get $cell gate_y]}]
+        getcell [dict get $cell name] [dict get $cell orient] child 0 0 parent [um $origin_x] [um $origin_y]
+        lassign [dict get $cell bbox] bx1 by1 bx2 by2
+        set top [expr {max($top, $origin_y + $by2)}]
+        set bottom [expr {min($bottom, $origin_y + $by1)}]
+        set contact_y [expr {$origin_y + [dict get $cell contact_y]}]
+        for {set column 0} {$column < [llength $columns]} {incr column} {
+            set net [lindex $columns $column]
+            set column_x [expr {$origin_x + [lindex [dict get $cell columns] $column]}]
+            if {$net eq "."} {
+                # Stretch an unrouted contact's via pad to the minimum Metal2 area
+                paint_box m2 [expr {$column_x - 0.1}] $contact_y [expr {$column_x + 0.1}] [expr {$contact_y + 0.8}]
+            } else {
+                lappend stubs [list sd $net $column_x $contact_y]
+            }
+            # Lengthen the contact's Metal1 upward, since a narrow device leaves it under the minimum area
+            paint_box m1 [expr {$column_x - 0.13}] $contact_y [expr {$column_x + 0.13}] [expr {$contact_y + 0.4}]
+        }
+        for {set finger 0} {$finger < [llength $gates]} {incr finger} {
+            set net [lindex $gates $finger]
+            if {$net eq "."} continue
+            set gate_x [expr {$origin_x + [lindex [dict get $cell gates] $finger]}]
+            paint_box m1 [expr {$gate_x - 0.13}] [expr {$via_y - 0.15}] [expr {$gate_x + 0.13}] $gate_line
+            paint_box via1 [expr {$gate_x - 0.1}] [expr {$via_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$via_y + 0.1}]
+            lappend stubs [list gate $net $gate_x $via_y]
+        }
+        set x [expr {$origin_x + [dict get $cell right] + $diffusion_gap}]
+    }
+    if {$type eq "p"} {
+        set x [expr {$x - $diffusion_gap + 0.6}]
+        well_tie $x $gate_line
+        set x [expr {$x + 1.0}]
+        paint_box nwell $well_left $bottom [expr {$x + 0.4}] $top
+    }
+
+    # Source-drain channel above the row
+    set sd_tracks {}
+    foreach stub $stubs {
+        lassign $stub kind net
+        if {$kind eq "sd" && $net ni $sd_tracks} {
+            set track_y($row,sd,$net) [expr {$top + 0.5 + [llength $sd_tracks] * $track_pitch}]
+            lappend sd_tracks $net
+        }
+    }
+
+    # Run each stub on Metal2 to its track
+    foreach stub $stubs {
+        lassign $stub kind net stub_x stub_y
+        set track $track_y($row,$kind,$net)
+        lappend track_x($row,$kind,$net) $stub_x
+        if {$kind eq "sd"} {
+            paint_box m2 [expr {$stub_x - 0.1}] $stub_y [expr {$stub_x + 0.1}] [expr {$track + 0.15}]
+        } else {
+            paint_box m2 [expr {$stub_x - 0.1}] [expr {$track - 0.15}] [expr {$stub_x + 0.1}] [expr {$stub_y + 0.15}]
+        }
+        paint_box via2 [expr {$stub_x - 0.1}] [expr {$track - 0.1}] [expr {$stub_x + 0.1}] [expr {$track + 0.1}]
+    }
+    foreach net $gate_tracks {lappend channels [list $row gate $net]}
+    foreach net $sd_tracks {lappend channels [list $row sd $net]}
+    set y [expr {$top + 0.5 + ([llength $sd_tracks] - 1) * $track_pitch + 0.5}]
+}
+
+# Reserve trunks under the capacitor terminals
+set cap_left [expr {$left + 0.5}]
+set cap_bottom [expr {$y + 3.0}]
+set trunks {}
+set cap_places {}
+foreach capacitor $capacitors {
+    lassign $capacitor name w l top_net bottom_net
+    set center_x [expr {$cap_left + $w / 2.0 + 0.6}]
+    set tab [expr {min(1.5, $w / 2.0 - 1.02)}]
+    lappend trunks [list $bottom_net [expr {$center_x - $tab}]] [list $top_net [expr {$center_x + $tab}]]
+    lappend cap_places [list $name $w $l $center_x [expr {$center_x + $tab}] [expr {$center_x - $tab}]]
+    set cap_left [expr {$cap_left + $w + 1.2 + 1.5}]
+}
+
+# Give every other net that spans channels a Metal4 trunk
+foreach channel $channels {
+    lassign $channel row kind net
+    dict lappend spans $net $channel
+}
+set slot [expr {$left + 0.4}]
+foreach net [dict keys $spans] {
+    if {[lsearch -index 0 $trunks $net] >= 0 || [llength [dict get $spans $net]] < 2} continue
+    while {[slot_taken $trunks $slot]} {set slot [expr {$slot + $trunk_pitch}]}
+    lappend trunks [list $net $slot]
+    set slot [expr {$slot + $trunk_pitch}]
+}
+puts "sense: [llength $trunks] trunks, [llength $channels] tracks"
+
+# Draw the tracks and join them to their trunks
+foreach channel $channels {
+    lassign $channel row kind net
+    set track $track_y($row,$kind,$net)
+    set xs $track_x($row,$kind,$net)
+    foreach trunk [lsearch -index 0 -inline -all $trunks $net] {
+        set trunk_x [lindex $trunk 1]
+        lappend xs $trunk_x
+        paint_box via3 [expr {$trunk_x - 0.1}] [expr {$track - 0.1}] [expr {$trunk_x + 0.1}] [expr {$track + 0.1}]
+        lappend trunk_y($trunk) $track
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.3)}]
+    paint_box m3 [expr {$x1 - 0.15}] [expr {$track - 0.13}] [expr {$x2 + 0.15}] [expr {$track + 0.13}]
+    set label_at($net) [list m3 [expr {$x1 - 0.12}] $track]
+}
+
+# Place the capacitors, each plate with a tab down to its trunk
+set cell_top $y
+foreach place $cap_places {
+    lassign $place name w l center_x top_x bottom_x
+    lassign $terminals($name) top_net - bottom_net
+    puts "sense: placing $name"
+    set cap_name [string map {. p} [format "cmim_w%g_l%g" $w $l]]
+    if {![info exists cells($cap_name)]} {
+        cellname create $cap_name
+        load $cap_name
+        sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] [list w $w l $l doports 0]]
+        save $cap_name
+        load sense
+        set cells($cap_name) 1
+    }
+    set plate [expr {$l / 2.0 + 0.6}]
+    set center_y [expr {$cap_bottom + $plate}]
+    getcell $cap_name child 0 0 parent [um $center_x] [um $center_y]
+    paint_box m5 [expr {$bottom_x - 0.31}] [expr {$cap_bottom - 1.6}] [expr {$bottom_x + 0.31}] [expr {$cap_bottom + 0.5}]
+    paint_box via4 [expr {$bottom_x - 0.1}] [expr {$cap_bottom - 1.5}] [expr {$bottom_x + 0.1}] [expr {$cap_bottom - 1.3}]
+    lappend trunk_y([list $bottom_net $bottom_x]) [expr {$cap_bottom - 1.4}]
+
+    # Bring the top plate down on TopMetal1 to a TopVia1 beside the bottom plate
+    paint_box m5 [expr {$top_x - 0.31}] [expr {$cap_bottom - 2.4}] [expr {$top_x + 0.31}] [expr {$cap_bottom - 0.8}]
+    paint_box via5 [expr {$top_x - 0.31}] [expr {$cap_bottom - 1.42}] [expr {$top_x + 0.31}] [expr {$cap_bottom - 0.8}]
+    paint_box m6 [expr {$top_x - 0.82}] [expr {$cap_bottom - 1.8}] [expr {$top_x + 0.82}] [expr {$center_y - $l / 2.0 + 1.0}]
+    paint_box via4 [expr {$top_x - 0.1}] [expr {$cap_bottom - 2.3}] [expr {$top_x + 0.1}] [expr {$cap_bottom - 2.1}]
+    lappend trunk_y([list $top_net $top_x]) [expr {$cap_bottom - 2.2}]
+    set cell_top [expr {max($cell_top, $center_y + $plate)}]
+}
+
+# Draw the substrate tie ring and stack the VSS trunk onto it
+select top cell
+lassign [box values] - - content_right -
+set ring_right [expr {$content_right + 1.4}]
+set ring_top [expr {$cell_top + 1.4}]
+puts "sense: tie ring [um $ring_right] by [um $ring_top]"
+foreach {x1 y1 x2 y2} [list 0 0 $ring_right 0.6  0 [expr {$ring_top - 0.6}] $ring_right $ring_top \
+        0 0 0.6 $ring_top  [expr {$ring_right - 0.6}] 0 $ring_right $ring_top] {
+    paint_box psd $x1 $y1 $x2 $y2
+    paint_box psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+set vss_x [lindex [lsearch -index 0 -inline $trunks VSS] 1]
+paint_box via1 [expr {$vss_x - 0.1}] 0.2 [expr {$vss_x + 0.1}] 0.4
+paint_box m2 [expr {$vss_x - 0.2}] 0.1 [expr {$vss_x + 0.2}] 0.5
+paint_box via2 [expr {$vss_x - 0.1}] 0.2 [expr {$vss_x + 0.1}] 0.4
+paint_box m3 [expr {$vss_x - 0.2}] 0.1 [expr {$vss_x + 0.2}] 0.5
+paint_box via3 [expr {$vss_x - 0.1}] 0.2 [expr {$vss_x + 0.1}] 0.4
+lappend trunk_y([list VSS $vss_x]) 0.3
+
+# Draw the trunks
+foreach trunk [lreverse $trunks] {
+    lassign $trunk net x
+    set y1 [tcl::mathfunc::min {*}$trunk_y($trunk)]
+    set y2 [tcl::mathfunc::max {*}$trunk_y($trunk)]
+    paint_box m4 [expr {$x - 0.13}] [expr {$y1 - 0.15}] [expr {$x + 0.13}] [expr {$y2 + 0.15}]
+    set label_at($net) [list m4 $x [expr {$y2 + 0.12}]]
+}
+
+# Label the ports in their subcircuit order
+set index 0
+foreach port $ports {
+    lassign $label_at($port) layer x y
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $port c $layer
+    select area label
+    port make [incr index]
+    select clear
+}
+
+# Write the cell
+select top cell
+lassign [box values] x1 y1 x2 y2
+puts "sense: cell is [format %.2f [expr {$x2 - $x1}]] by [format %.2f [expr {$y2 - $y1}]] um"
+save sense
+gds write sense_magic.gds
+
+# Add the marks that Magic leaves out of its GDS: EXTBlock on poly resistors, and nSD on rhigh
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+exec $python -c {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+grow = round(0.18 / layout.dbu)
+for cell in layout.each_cell():
+    marks = {"rhigh": ((111, 0), (7, 0)), "rppd": ((111, 0),)}.get(cell.name.split("_")[0], ())
+    poly = db.Region(cell.shapes(layout.layer(5, 0)))
+    body = db.Region(cell.shapes(layout.layer(128, 0)))
+    for mark in marks:
+        cell.shapes(layout.layer(*mark)).insert((poly + body).merged().interacting(body).sized(grow))
+layout.write(sys.argv[2])
+} sense_magic.gds sense.gds
+file delete sense_magic.gds
+puts "sense: wrote [file join $build sense.gds]"
+quit -noprompt
