@@ -10,16 +10,19 @@ Xml_precharge ML CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
 * FOOT, MI and G stay at VSS for about 0.1 ns after CLK rises, while the tail
 * and the load mirror wake and the clocked foot injects its channel charge.
 * Released earlier, G jumps with the tail burst and a full match fails at
-* ff_hot. The 0.2 um gates set the delay. The NAND sets PRESET again as soon
-* as CLK falls, so G is cleared early in precharge.
+* ff_hot. The NAND sets PRESET again as soon as CLK falls, so G is cleared
+* early in precharge.
+* The devices that pull in the release edge are sized against the drawn wires
+* (about 3 fF on each delay node and 6 fF on PRESET). As drawn, the release
+* comes 0.3 ns after CLK at ss_hot and 0.13 ns at ff_hot.
 Xdelay1_p clk_delay1 CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.15u l=0.2u
-Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.3u l=0.2u
+Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
 Xdelay2_n clk_delay2 clk_delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 Xpreset_clock_p PRESET CLK VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
 Xpreset_delay_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
-Xpreset_clock_n PRESET CLK preset_stack VSS sg13_lv_nmos w=0.6u l=0.13u
-Xpreset_delay_n preset_stack clk_delay2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+Xpreset_clock_n PRESET CLK preset_stack VSS sg13_lv_nmos w=1.2u l=0.13u
+Xpreset_delay_n preset_stack clk_delay2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
 
 * amplifier bias and loop threshold
 * The rhigh resistor sets about 10 uA through the 1/0.5 diode, and the 6 kohm

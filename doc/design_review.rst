@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it
-and who had only the requirements and the plan. They worked concrete cases by
-reading and arithmetic. A second reading of the plan added the last two rows.
+The plan was reviewed before design work, from the requirements and the plan
+alone, with concrete cases worked by reading and arithmetic. A second reading
+of the plan added the last rows.
 The table keeps each finding, the fix taken into the plan or the design, and
 the test or run that covers it. "Pending" means the covering part is not built
 yet and stands in signoff/pending. Rows 12 to 18 come from the later readings
@@ -153,10 +153,10 @@ Review of the regulated mirror input
 ------------------------------------
 
 The sensing core was changed from the plan's passive mirror to an amplifier
-around the mirror input (doc/failures.rst gives the reason). A reviewer who
-had no part in the change read the requirements, the plan and the new
-netlist and worked cases by reading and arithmetic, without simulation. The
-findings stand open unless a row says otherwise.
+around the mirror input (doc/failures.rst gives the reason). The new netlist
+was reviewed against the requirements and the plan, with cases worked by
+reading and arithmetic and no simulation. The findings stand open unless a row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +226,7 @@ findings stand open unless a row says otherwise.
      - comments corrected
      - reading of cells/sense.spice
 
-Checked and found sound by the reviewer: the standby of the new devices
+Checked and found sound in that review: the standby of the new devices
 (about 25 nA at ff_hot), the direction of the preset release kicks, the
 amplifier wake-up without a glitch on G, the main loop's phase margin during a
 miss, and the size of the MIM hold capacitors.
@@ -235,11 +235,11 @@ Review of the revised sense
 ---------------------------
 
 The sense was revised to close the corners (bias-set tails, wide pair, held
-bias and replica gate, a continuous replica chain, a bias floor). A reviewer
-who had no part in the revision read the requirements, the plan and the
-netlist, and checked the arithmetic with a few operating-point runs of a
-probed copy of the sense at ff_hot, ss_hot and tt. No transient was run in the
-review. The fix column gives what the design took.
+bias and replica gate, a continuous replica chain, a bias floor). The netlist
+was reviewed against the requirements and the plan, and the arithmetic was
+checked with a few operating-point runs of a probed copy of the sense at
+ff_hot, ss_hot and tt. No transient was run in the review. The fix column
+gives what the design took.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +303,52 @@ review. The fix column gives what the design took.
        small-signal figure, and the miss delay stands at its measured value
      - miss_delay and headroom benches at ss_hot
 
-Checked and found sound by the reviewer: the MARGIN ratio (2.00 at ff_hot and
+Checked and found sound in that review: the MARGIN ratio (2.00 at ff_hot and
 ss_hot), the floor's share at ff_hot (26 %, so the replica part is 74 %), the
 idle mirror output (1.8 % of the reference at ff_hot), the DC foot headroom
 with 20 uA into FOOT (0.11 to 0.14 V), the branch-level phase margin at ff_hot
 (above 70 degrees), and the polarity of the preset release.
+
+Waveforms of the far-end miss at ss_hot
+---------------------------------------
+
+The miss_delay bench was run once at ss_hot on the schematic of the revised
+sense, with the nodes below written out and read as a table. Times are after
+CLK crosses 50 %, for the miss at bit 39.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 40
+
+   * - Event
+     - Time (ns)
+     - Reading
+   * - clk_row at 50 %
+     - 0.10
+     - clock driver delay
+   * - SL39 at 50 %
+     - 0.28
+     - search driver and line
+   * - PRESET falls, FOOT, MI and G released
+     - 0.37
+     - the preset waits for the far search line, as intended
+   * - G at 0.18 V, then 0.38 V
+     - 0.45, 0.65
+     - G settles near 0.55 V; FOOT peaks at 0.154 V and ML droops to 0.39 V
+   * - X starts to fall
+     - 0.70
+     - the mirror current passes the reference
+   * - X at 50 %
+     - 1.12
+     - about 1.8 V/ns, about 8 fF on X with 15 uA net
+   * - MISS at 50 %
+     - 1.28 to 1.30
+     - the NOR of X and CLKB; the bench figure is 1.32 ns
+
+The held nodes stayed where the DC bench puts them (VHOLD 0.345 V, RG
+0.089 V, the return-mirror gate 0.855 V). VTH collapses to about 0 V in
+precharge and is back at 55 mV 0.55 ns into evaluation. The delay after the
+preset is set by the slow rise of G after the tail burst and by the slow fall
+of X, because the mirror copies one branch (about 25 uA at ss_hot) at a gain
+of one. A gain of two was tried and lost the idle-mirror row at ff_hot
+(doc/failures.rst), so the miss delay stands open in signoff/pending.

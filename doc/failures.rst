@@ -136,8 +136,6 @@ With 2/0.26 NMOS loads and the larger tail, the load diode rose to 0.4 V at
 ff_hot, the MI-side pair device left saturation, and G stood at 0.28 V with
 no current into FOOT. The idle mirror output came to 0.2 to 0.6 of the
 reference (discrimination bench, 30 samples). Wider loads of 8/0.5 cured it.
-They were later cut to 4/0.5, because the larger gate load delayed the load
-mirror's wake-up.
 
 Reference spread at the slow corner
 -----------------------------------
@@ -179,6 +177,17 @@ Gates of 1 um in the preset delay chain released FOOT, MI and G about 1 ns
 after the clock edge at ss_hot, and MISS never rose within the evaluation.
 Gates of 0.35 um still cost 0.3 ns. The chain now uses 0.2 um gates, and a
 NAND with CLK sets PRESET again as soon as CLK falls.
+
+Mirror gain of two
+------------------
+
+To speed the fall of X, the main mirror output was doubled (4 um with a 2 um
+cascode) and the replica chain and floors were doubled with it, so that the
+ratios stay put. At ss_hot the branch ratio held (12 or more over 30 samples),
+but at ff_hot the idle mirror current came to 0.137 of the reference, mean plus
+three sigma, against 0.1, and the leakage ratio fell to 3.9, because the
+reference rose only to 9 to 11 uA while the standing mirror current doubled
+(discrimination bench, 30 samples each). The gain of one was kept.
 
 Bias current in precharge
 -------------------------

@@ -14,13 +14,13 @@ cd $build
 set devices {
     {Xml_precharge        p     1    0.13 1 -              logic_p      ML              CLK          VPWR}
     {Xdelay1_p            p     0.3  0.13 1 -              logic_p      clk_delay1      CLK          VPWR}
-    {Xdelay1_n            n     0.15 0.2  1 -              logic_n      clk_delay1      CLK          VSS}
-    {Xdelay2_p            p     0.3  0.2  1 -              logic_p      clk_delay2      clk_delay1   VPWR}
+    {Xdelay1_n            n     0.3  0.13 1 -              logic_n      clk_delay1      CLK          VSS}
+    {Xdelay2_p            p     0.6  0.13 1 -              logic_p      clk_delay2      clk_delay1   VPWR}
     {Xdelay2_n            n     0.15 0.13 1 -              logic_n      clk_delay2      clk_delay1   VSS}
     {Xpreset_clock_p      p     0.6  0.13 1 -              logic_p      PRESET          CLK          VPWR}
     {Xpreset_delay_p      p     0.6  0.13 1 -              logic_p      PRESET          clk_delay2   VPWR}
-    {Xpreset_clock_n      n     0.6  0.13 1 -              logic_n      PRESET          CLK          preset_stack}
-    {Xpreset_delay_n      n     0.6  0.13 1 -              logic_n      preset_stack    clk_delay2   VSS}
+    {Xpreset_clock_n      n     1.2  0.13 1 -              logic_n      PRESET          CLK          preset_stack}
+    {Xpreset_delay_n      n     1.2  0.13 1 -              logic_n      preset_stack    clk_delay2   VSS}
     {Xbias_head           p     1    0.13 1 -              logic_p      bias_source     BIAS_OFF     VPWR}
     {Xbias_diode          p     1    0.5  1 -              logic_p      VBP             VBP          bias_source}
     {Xbias_resistor       rhigh 0.5  16   1 -              bias         VBP             -            VTH}
@@ -73,14 +73,14 @@ set devices {
     {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xfloor               p     0.4  1    1 -              logic_p      reference_drain VHOLD        VPWR}
-    {Xreturn_series       p     0.3  0.13 1 -              return       X               VSS          reference_drain}
+    {Xreturn_series       p     0.3  0.13 1 -              logic_p      X               VSS          reference_drain}
     {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_floor        p     0.4  1    1 -              logic_p      margin_drain    VHOLD        VPWR}
-    {Xmargin_switch       p     0.3  0.13 1 -              return       X               MARGIN_B     margin_drain}
+    {Xmargin_switch       p     0.3  0.13 1 -              logic_p      X               MARGIN_B     margin_drain}
     {Xmargin_inv_p        p     0.3  0.13 1 -              logic_p      MARGIN_B        MARGIN       VPWR}
     {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}
     {Xx_precharge         p     0.5  0.13 1 -              logic_p      X               CLK          VPWR}
@@ -107,7 +107,49 @@ set groups {
 set bank {count 80 per_row 16 w 0.5 l 0.13 columns {VPWR . RFOOT} gates {VSS VPWR}}
 
 # Rows from the bottom up, after the bank rows
-set rows {replica n main n loads n logic_n n bias n pair_main p pair_replica p return p return_mirror p logic_p p}
+set rows {replica n pair_replica p loads n pair_main p main n logic_n n logic_p p return p return_mirror p bias n}
+
+# Item order of rows that differs from the device table
+set row_orders {
+    pair_main {pair_main Xtail_main_switch Xtail_main_source}
+}
+
+# Logic columns, each a list of PMOS over a list of NMOS, so that the two
+# halves of every gate line up
+set logic_rows {logic_p logic_n}
+set logic_columns {
+    {Xml_precharge}                               {}
+    {Xdelay1_p}                                   {Xdelay1_n}
+    {Xdelay2_p}                                   {Xdelay2_n}
+    {Xpreset_delay_p}                             {Xpreset_delay_n}
+    {Xpreset_clock_p}                             {Xpreset_clock_n}
+    {Xbias_diode Xbias_head Xsample_delay1_p}     {Xsample_delay1_n}
+    {Xsample_delay2_p}                            {Xsample_delay2_n}
+    {Xbias_off_clock_p}                           {Xbias_off_clock_n}
+    {Xbias_off_sample_p}                          {Xbias_off_sample_n}
+    {Xmargin_inv_p}                               {Xmargin_inv_n}
+    {Xmargin_switch Xreturn_series}               {}
+    {Xx_precharge}                                {Xx_hold}
+    {Xmiss_x_p}                                   {Xmiss_x_n}
+    {Xmiss_clock_p}                               {Xmiss_clock_n}
+    {Xmargin_floor Xfloor}                        {}
+}
+
+# Devices drawn with drain and source exchanged, so that a drain sits next to
+# the gate or stack it feeds, or takes the inner fingers of a folded device
+set swapped {
+    Xdelay1_p Xdelay1_n Xdelay2_p Xdelay2_n Xpreset_delay_p Xpreset_delay_n Xpreset_clock_n
+    Xsample_delay1_p Xsample_delay1_n Xsample_delay2_p Xsample_delay2_n
+    Xbias_off_clock_p Xbias_off_clock_n Xbias_off_sample_p Xmargin_inv_p Xmargin_inv_n
+    Xmargin_switch Xmiss_x_p Xload_main_out
+}
+
+# Nets that get their trunks first and the tracks next to their rows, since
+# every femtofarad on them slows the delay chain or the comparison
+set tight_nets {
+    clk_delay1 clk_delay2 preset_stack sample_delay_b bias_off_stack miss_stack MARGIN_B
+    G X MI PRESET MISS
+}
 
 set ports {ML FOOT CLK CLKB MARGIN MISS VPWR VSS}
 set rails {n VSS p VPWR}
@@ -116,6 +158,8 @@ set rails {n VSS p VPWR}
 set left 2.0
 set diffusion_gap 0.5
 set track_pitch 0.5
+set track_gap 0.6
+set alongside_limit 1.0
 set trunk_pitch 0.6
 
 proc um {value} {format %.3fum [expr {round($value * 200.0) / 200.0}]}
@@ -144,6 +188,9 @@ proc device_cell {type w l fingers {join 1}} {
     load $name
     set parameters [dict merge [sg13g2::${kind}_defaults] [list w $w l $l nf $fingers \
         topc 0 botc 1 viagate 0 conn_gates $join doports 0]]
+    # Keep one via at the top of each wide contact, which shortens the stubs
+    # and drops the Metal2 strip that couples drain to source
+    if {$w >= 0.5} {set parameters [dict merge $parameters {viasrc -1 viadrn -1}]}
     # Narrow the gate contact of a narrow long device and move it out, since the
     # generator leaves its Metal1 too close to the dogbone drain contact
     if {$w < 0.3 && $l >= 0.3} {set parameters [dict merge $parameters {polycov 50 gate_to_polycont 0.3}]}
@@ -152,6 +199,7 @@ proc device_cell {type w l fingers {join 1}} {
     set bbox [box values]
     lassign [select_bbox [expr {$type eq "n" ? "ndiffc" : "pdiffc"}]] cx1 cy1 cx2 cy2
     lassign [select_bbox polycont] gx1 gy1 gx2 gy2
+    lassign [select_bbox via1] - vy1 - vy2
     save $name
     load sense
     set first [expr {$cx1 + 0.08}]
@@ -163,7 +211,7 @@ proc device_cell {type w l fingers {join 1}} {
         if {$column < $fingers} {lappend gates [expr {$first + ($column + 0.5) * $pitch}]}
     }
     set cells($name) [dict create name $name orient 0 bbox $bbox columns $columns gates $gates \
-        contact_y [expr {($cy1 + $cy2) / 2.0}] gate_y [expr {($gy1 + $gy2) / 2.0}] \
+        contact_y [expr {($cy1 + $cy2) / 2.0}] via_y [expr {($vy1 + $vy2) / 2.0}] gate_y [expr {($gy1 + $gy2) / 2.0}] \
         left [expr {$cx1 - 0.07}] right [expr {$cx2 + 0.07}]]
     return $cells($name)
 }
@@ -182,7 +230,7 @@ proc resistor_cell {model w l} {
     load sense
     set head [expr {$cy2 - 0.08}]
     set cells($name) [dict create name $name orient 90 bbox [list $py1 $px1 $py2 $px2] \
-        columns [list [expr {-$head}] $head] gates {} contact_y 0 gate_y -0.8 \
+        columns [list [expr {-$head}] $head] gates {} contact_y 0 via_y 0 gate_y -0.8 \
         left [expr {$py1 - 0.5}] right [expr {$py2 + 0.5}]]
     return $cells($name)
 }
@@ -198,12 +246,70 @@ proc well_tie {x gate_line} {
     lappend stubs [list sd VPWR $tie_x [expr {$gate_line + 0.8}]]
 }
 
-# Tell whether a trunk at x would crowd one already placed
-proc slot_taken {trunks x} {
-    foreach trunk $trunks {
-        if {abs([lindex $trunk 1] - $x) < $::trunk_pitch + 0.05} {return 1}
+# Tell whether a trunk at x over the given levels would crowd one already placed
+proc crowded {x low high} {
+    foreach trunk $::trunks {
+        lassign $::reach($trunk) other_low other_high
+        if {abs([lindex $trunk 1] - $x) < $::trunk_pitch && $low <= $other_high && $other_low <= $high} {return 1}
     }
     return 0
+}
+
+# Estimate the wire load in fF of a trunk at x over the given levels: its
+# tracks in the channels, and its side coupling to the trunks placed nearby.
+# Another net's trunk is kept off the stubs and trunks of the tight nets, so
+# their coupling is counted several times over.
+proc trunk_load {net channels x low high} {
+    set load 0.0
+    foreach xs $channels {
+        set load [expr {$load + 0.1 * (max([tcl::mathfunc::max {*}$xs], $x) - min([tcl::mathfunc::min {*}$xs], $x))}]
+    }
+    set tight [expr {$net in $::tight_nets}]
+    foreach trunk $::trunks {
+        lassign $::reach($trunk) other_low other_high
+        set distance [expr {abs([lindex $trunk 1] - $x)}]
+        set shared [expr {min($high, $other_high) - max($low, $other_low) + 1}]
+        set weight [expr {!$tight && [lindex $trunk 0] in $::tight_nets ? 4.0 : 1.0}]
+        if {$distance < 2.5 && $shared > 0} {
+            set load [expr {$load + $weight * $shared * 2.5 * 0.05 / ($distance - 0.26)}]
+        }
+    }
+    if {!$tight} {
+        foreach stub $::tight_stubs {
+            lassign $stub stub_level stub_x
+            if {$stub_level >= $low && $stub_level <= $high && abs($stub_x - $x) < 0.6} {
+                set load [expr {$load + 1.0}]
+            }
+        }
+    }
+    return $load
+}
+
+# Tell whether two tracks run a tight net alongside another net
+proc alongside {first second} {
+    foreach segment $first {
+        lassign $segment net x1 x2
+        foreach other $second {
+            lassign $other other_net other_x1 other_x2
+            if {$net ni $::tight_nets && $other_net ni $::tight_nets} continue
+            if {min($x2, $other_x2) - max($x1, $other_x1) > $::alongside_limit} {return 1}
+        }
+    }
+    return 0
+}
+
+# Tell whether a segment can go on a track, clear of the segments there and
+# of any tight neighbour beside it
+proc fits {segment tracks track} {
+    lassign $segment net x1 x2
+    foreach other [lindex $tracks $track] {
+        lassign $other - other_x1 other_x2
+        if {$x1 < $other_x2 + $::track_gap && $other_x1 < $x2 + $::track_gap} {return 0}
+    }
+    foreach side [list [expr {$track - 1}] [expr {$track + 1}]] {
+        if {$side >= 0 && [alongside [list $segment] [lindex $tracks $side]]} {return 0}
+    }
+    return 1
 }
 
 # Expand units in mirror order so that every device shares one centroid
@@ -243,17 +349,21 @@ foreach entry $devices {
     }
     if {$type in {rhigh rppd}} {
         lappend items($row) [list [resistor_cell $type $w $l] [list $drain $source] {}]
+        lappend owners($row) $name
         continue
     }
     if {$group eq "-"} {
         set cell [device_cell $type [expr {double($w) / $fingers}] $l $fingers]
+        if {$name in $swapped} {lassign [list $source $drain] drain source}
         set columns {}
         for {set column 0} {$column <= $fingers} {incr column} {
             lappend columns [expr {$column % 2 ? $source : $drain}]
         }
         set gates [lrepeat $fingers .]
         lset gates [expr {$fingers / 2}] $gate
-        lappend items($row) [list $cell $columns $gates]
+        set item_of($name) [list $cell $columns $gates]
+        lappend items($row) $item_of($name)
+        lappend owners($row) $name
         continue
     }
     if {$group in $done} continue
@@ -281,13 +391,19 @@ foreach entry $devices {
         set half [expr {[llength $pattern] / 2}]
         set halves [list $row [lrange $pattern 0 $half-1] $second_row [lrange $pattern $half end]]
     }
+    # Mirror every other unit of a one-row group, so that neighbouring units
+    # face source to source or drain to drain. The centroid orders give each
+    # device as many mirrored units as plain ones.
     foreach {place units} $halves {
         lappend items($place) $dummy
+        set position 0
         foreach nets $units {
             lassign $nets drain gate source
+            if {$second_row eq "" && [incr position] % 2 == 0} {lassign [list $source $drain] drain source}
             lappend items($place) [list $cell [list $drain $source] [list $gate]]
         }
         lappend items($place) $dummy
+        lappend owners($place) {*}[lrepeat [expr {[llength $units] + 2}] $group]
     }
 }
 
@@ -304,56 +420,287 @@ for {set index 0} {$index < [dict get $bank count]} {incr index} {
 }
 set all_rows {}
 foreach row $bank_rows {lappend all_rows $row n}
+
+# Bring the devices named in a row order to the front of their row
+foreach {row order} $row_orders {
+    set front {}
+    set back {}
+    foreach item $items($row) owner $owners($row) {
+        set rank [lsearch -exact $order $owner]
+        if {$rank < 0} {lappend back $item} else {lappend front [list $rank $item]}
+    }
+    set items($row) [concat [lmap entry [lsort -integer -index 0 $front] {lindex $entry 1}] $back]
+}
 set all_rows [concat $all_rows $rows]
+
+# Line up the logic rows column by column
+proc item_width {item} {
+    set cell [lindex $item 0]
+    expr {[dict get $cell right] - [dict get $cell left]}
+}
+foreach row $logic_rows {set items($row) {}}
+set x [expr {$left + 1.6}]
+foreach {upper lower} $logic_columns {
+    set spans {}
+    foreach side [list $upper $lower] {
+        set span [expr {-$diffusion_gap}]
+        foreach name $side {set span [expr {$span + [item_width $item_of($name)] + $diffusion_gap}]}
+        lappend spans $span
+    }
+    set column_width [tcl::mathfunc::max {*}$spans]
+    foreach side [list $upper $lower] span $spans row $logic_rows {
+        set start [expr {$x + ($column_width - $span) / 2.0}]
+        foreach name $side {
+            if {[lindex $devices [lsearch -index 0 $devices $name] 6] ne $row} {error "$name is listed in a $row column but not drawn there"}
+            lappend items($row) [concat $item_of($name) $start]
+            set start [expr {$start + [item_width $item_of($name)] + $diffusion_gap}]
+        }
+    }
+    set x [expr {$x + $column_width + $diffusion_gap}]
+}
+set listed [concat {*}$logic_columns]
+foreach entry $devices {
+    lassign $entry name - - - - - row
+    if {$row in $logic_rows && $name ni $listed} {error "$name is in $row but in no logic column"}
+}
+
+# Plan each row along x and collect its stubs by channel
+set content_right 0.0
+foreach {row type} $all_rows {
+    set x $left
+    set placed {}
+    set ties {}
+    if {$type eq "p"} {
+        lappend ties $x
+        set x [expr {$x + 1.0 + 0.6}]
+    }
+    foreach item $items($row) {
+        lassign $item cell columns gates start
+        if {$start ne ""} {set x $start}
+        set origin_x [expr {$x - [dict get $cell left]}]
+        lappend placed [list $cell $origin_x $columns $gates]
+        foreach kind {sd gate} nets [list $columns $gates] positions [list [dict get $cell columns] [dict get $cell gates]] {
+            foreach net $nets position $positions {
+                if {$net eq "."} continue
+                if {![info exists stub_positions($row,$kind,$net)]} {lappend channel_nets($row,$kind) $net}
+                lappend stub_positions($row,$kind,$net) [expr {$origin_x + $position}]
+            }
+        }
+        set x [expr {$origin_x + [dict get $cell right] + $diffusion_gap}]
+    }
+    if {$type eq "p"} {
+        set x [expr {$x - $diffusion_gap + 0.6}]
+        lappend ties $x
+        set x [expr {$x + 1.0}]
+        foreach tie $ties {
+            if {![info exists stub_positions($row,sd,VPWR)]} {lappend channel_nets($row,sd) VPWR}
+            lappend stub_positions($row,sd,VPWR) [expr {$tie + 0.5}]
+        }
+    }
+    foreach kind {gate sd} {
+        if {![info exists channel_nets($row,$kind)]} {set channel_nets($row,$kind) {}}
+    }
+    set plan($row) [list $placed $ties]
+    set content_right [expr {max($content_right, $x)}]
+}
+
+# Number the channels from the bottom up
+set level_count 0
+foreach {row type} $all_rows {
+    foreach kind {gate sd} {
+        set level($row,$kind) $level_count
+        foreach net $channel_nets($row,$kind) {dict lappend spans $net [list $row $kind]}
+        incr level_count
+    }
+}
+
+# List the stubs of the tight nets, which other trunks keep clear of
+set tight_stubs {}
+foreach net $tight_nets {
+    if {![dict exists $spans $net]} continue
+    foreach channel [dict get $spans $net] {
+        foreach x $stub_positions([join $channel ,],$net) {lappend tight_stubs [list $level([join $channel ,]) $x]}
+    }
+}
+
+# Plan the capacitors along the top, each terminal free to move under its
+# plate. The largest go first, so that the small bias hold, whose terminals
+# cannot move, lies at the right end clear of the tight trunks.
+set cap_left [expr {$left + 0.5}]
+set cap_plans {}
+foreach capacitor [lsort -real -decreasing -index 1 $capacitors] {
+    lassign $capacitor name w l top_net bottom_net
+    set center_x [expr {$cap_left + $w / 2.0 + 0.6}]
+    lappend cap_plans [list $name $w $l $center_x [expr {$w / 2.0 - 1.02}] $top_net $bottom_net]
+    set cap_left [expr {$cap_left + $w + 1.2 + 1.5}]
+}
+set content_right [expr {max($content_right, $cap_left)}]
+
+# Place a trunk where it adds the least wire load
+proc place_trunk {net low high first last} {
+    global trunks reach spans stub_positions
+    set channels {}
+    if {[dict exists $spans $net]} {
+        set channels [lmap channel [dict get $spans $net] {set stub_positions([join $channel ,],$net)}]
+    }
+    set best ""
+    for {set x $first} {$x <= $last + 1e-6} {set x [expr {$x + 0.05}]} {
+        if {[crowded $x $low $high]} continue
+        set load [trunk_load $net $channels $x $low $high]
+        if {$best eq "" || $load < $best_load - 1e-6} {
+            set best $x
+            set best_load $load
+        }
+    }
+    if {$best eq ""} {error "no room for the $net trunk"}
+    set trunk [list $net [expr {round($best * 200.0) / 200.0}]]
+    set reach($trunk) [list $low $high]
+    lappend trunks $trunk
+    return [lindex $trunk 1]
+}
+
+# Sort the nets that span channels, the shortest first
+set trunks {}
+set tight_order {}
+set other_order {}
+foreach net [dict keys $spans] {
+    set channels [dict get $spans $net]
+    if {[llength $channels] < 2} continue
+    set levels [lmap channel $channels {set level([join $channel ,])}]
+    set entry [list $net [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}] \
+        [tcl::mathfunc::min {*}$levels] [tcl::mathfunc::max {*}$levels]]
+    if {$net in $tight_nets} {lappend tight_order $entry} else {lappend other_order $entry}
+}
+
+# Give a net a Metal4 trunk within reach of its stubs
+proc free_trunk {entry} {
+    global left content_right stub_positions spans
+    lassign $entry net - low high
+    set xs [concat {*}[lmap channel [dict get $spans $net] {set stub_positions([join $channel ,],$net)}]]
+    place_trunk $net $low $high [expr {max($left, [tcl::mathfunc::min {*}$xs] - 4.0)}] \
+        [expr {min($content_right, [tcl::mathfunc::max {*}$xs] + 4.0)}]
+}
+
+# Place the tight trunks first
+foreach entry [lsort -integer -index 1 $tight_order] {free_trunk $entry}
+
+# Drop a trunk from each capacitor terminal, the first VSS one down to the tie ring
+set cap_places {}
+foreach cap_plan $cap_plans {
+    lassign $cap_plan name w l center_x reach_x top_net bottom_net
+    set terminal_x {}
+    foreach net [list $bottom_net $top_net] first [list [expr {$center_x - $reach_x}] ""] \
+            last [list [expr {$center_x + $reach_x - 1.96}] [expr {$center_x + $reach_x}]] {
+        if {$first eq ""} {set first [expr {[lindex $terminal_x 0] + 1.96}]}
+        set low $level_count
+        if {[dict exists $spans $net]} {
+            set low [tcl::mathfunc::min {*}[lmap channel [dict get $spans $net] {set level([join $channel ,])}]]
+        }
+        if {$net eq "VSS" && [lsearch -index 0 $trunks VSS] < 0} {set low -1}
+        lappend terminal_x [place_trunk $net $low $level_count $first $last]
+    }
+    lassign $terminal_x bottom_x top_x
+    lappend cap_places [list $name $w $l $center_x $top_x $bottom_x]
+}
+
+# Give every other net that spans channels its trunk
+foreach entry [lsort -integer -index 1 $other_order] {
+    if {[lsearch -index 0 $trunks [lindex $entry 0]] < 0} {free_trunk $entry}
+}
+puts "sense: [llength $trunks] trunks"
+
+# Pack each channel onto tracks, with the tight nets next to the row, nets
+# that leave downward at the bottom and nets that leave upward at the top
+foreach {row type} $all_rows {
+    foreach kind {gate sd} {
+        set here $level($row,$kind)
+        foreach side {near low middle high} {set waiting($side) {}}
+        foreach net $channel_nets($row,$kind) {
+            set xs $stub_positions($row,$kind,$net)
+            set reaches {}
+            foreach trunk [lsearch -index 0 -inline -all $trunks $net] {
+                lappend xs [lindex $trunk 1]
+                lappend reaches {*}$reach($trunk)
+            }
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.3)}]
+            set extent($row,$kind,$net) [list $x1 $x2]
+            if {$net in $tight_nets} {
+                set side near
+            } elseif {$reaches eq ""} {
+                set side [expr {$kind eq "sd" ? "low" : "high"}]
+            } elseif {[tcl::mathfunc::min {*}$reaches] < $here && [tcl::mathfunc::max {*}$reaches] > $here} {
+                set side middle
+            } elseif {[tcl::mathfunc::max {*}$reaches] > $here} {
+                set side high
+            } else {
+                set side low
+            }
+            lappend waiting($side) [list $net $x1 $x2 [llength $stub_positions($row,$kind,$net)]]
+        }
+        set stack {}
+        set sides [expr {$kind eq "sd" ? {near low middle high} : {low middle high near}}]
+        foreach side $sides {
+            set tracks {}
+            set order [lsort -real -index 1 $waiting($side)]
+            if {$side eq "near"} {set order [lsort -integer -decreasing -index 3 $order]}
+            foreach segment $order {
+                set track 0
+                while {$track < [llength $tracks] && ![fits $segment $tracks $track]} {incr track}
+                if {$track == [llength $tracks]} {lappend tracks {}}
+                lset tracks $track [concat [lindex $tracks $track] [list $segment]]
+            }
+            if {$side eq "high" || ($side eq "near" && $kind eq "gate")} {set tracks [lreverse $tracks]}
+            foreach track $tracks {
+                if {[llength $stack] && [alongside [lindex $stack end] $track]} {lappend stack {}}
+                lappend stack $track
+            }
+        }
+        set count [llength $stack]
+        for {set track 0} {$track < $count} {incr track} {
+            foreach segment [lindex $stack $track] {set track_index($row,$kind,[lindex $segment 0]) $track}
+        }
+        set track_count($row,$kind) $count
+    }
+}
 
 # Place rows with a gate channel below and a source-drain channel above each
 set y 2.0
-set channels {}
 foreach {row type} $all_rows {
-    puts "sense: placing row $row ([llength $items($row)] items) at y = [um $y]"
-    set gate_nets {}
-    foreach item $items($row) {
-        foreach net [lindex $item 2] {
-            if {$net ne "." && $net ni $gate_nets} {lappend gate_nets $net}
-        }
+    lassign $plan($row) placed ties
+    puts "sense: placing row $row ([llength $placed] items) at y = [um $y]"
+    foreach net $channel_nets($row,gate) {
+        set track_y($row,gate,$net) [expr {$y + 0.3 + $track_index($row,gate,$net) * $track_pitch}]
     }
-    set gate_tracks {}
-    foreach net $gate_nets {
-        set track_y($row,gate,$net) [expr {$y + 0.3 + [llength $gate_tracks] * $track_pitch}]
-        lappend gate_tracks $net
-    }
-    set via_y [expr {$y + 0.3 + ([llength $gate_tracks] - 1) * $track_pitch + 0.5}]
+    set via_y [expr {$y + 0.3 + ($track_count($row,gate) - 1) * $track_pitch + 0.5}]
     set gate_line [expr {$via_y + 0.6}]
-    set x $left
     set top $gate_line
     set bottom $gate_line
     set stubs {}
 
     # Tie the well of a PMOS row at both ends
     if {$type eq "p"} {
-        set well_left [expr {$x - 0.4}]
         set top [expr {$gate_line + 1.6}]
-        well_tie $x $gate_line
-        set x [expr {$x + 1.0 + 0.6}]
+        foreach tie $ties {well_tie $tie $gate_line}
     }
 
-    foreach item $items($row) {
-        lassign $item cell columns gates
-        set origin_x [expr {$x - [dict get $cell left]}]
+    foreach entry $placed {
+        lassign $entry cell origin_x columns gates
         set origin_y [expr {$gate_line - [dict get $cell gate_y]}]
         getcell [dict get $cell name] [dict get $cell orient] child 0 0 parent [um $origin_x] [um $origin_y]
         lassign [dict get $cell bbox] bx1 by1 bx2 by2
         set top [expr {max($top, $origin_y + $by2)}]
         set bottom [expr {min($bottom, $origin_y + $by1)}]
         set contact_y [expr {$origin_y + [dict get $cell contact_y]}]
+        set pad_y [expr {$origin_y + [dict get $cell via_y]}]
         for {set column 0} {$column < [llength $columns]} {incr column} {
             set net [lindex $columns $column]
             set column_x [expr {$origin_x + [lindex [dict get $cell columns] $column]}]
             if {$net eq "."} {
                 # Stretch an unrouted contact's via pad to the minimum Metal2 area
-                paint_box m2 [expr {$column_x - 0.1}] $contact_y [expr {$column_x + 0.1}] [expr {$contact_y + 0.8}]
+                paint_box m2 [expr {$column_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$column_x + 0.1}] [expr {$pad_y + 0.7}]
             } else {
-                lappend stubs [list sd $net $column_x $contact_y]
+                lappend stubs [list sd $net $column_x $pad_y]
             }
             # Lengthen the contact's Metal1 upward, since a narrow device leaves it under the minimum area
             paint_box m1 [expr {$column_x - 0.13}] $contact_y [expr {$column_x + 0.13}] [expr {$contact_y + 0.4}]
@@ -366,30 +713,18 @@ foreach {row type} $all_rows {
             paint_box via1 [expr {$gate_x - 0.1}] [expr {$via_y - 0.1}] [expr {$gate_x + 0.1}] [expr {$via_y + 0.1}]
             lappend stubs [list gate $net $gate_x $via_y]
         }
-        set x [expr {$origin_x + [dict get $cell right] + $diffusion_gap}]
     }
     if {$type eq "p"} {
-        set x [expr {$x - $diffusion_gap + 0.6}]
-        well_tie $x $gate_line
-        set x [expr {$x + 1.0}]
-        paint_box nwell $well_left $bottom [expr {$x + 0.4}] $top
+        paint_box nwell [expr {[lindex $ties 0] - 0.4}] $bottom [expr {[lindex $ties end] + 1.0 + 0.4}] $top
     }
 
-    # Source-drain channel above the row
-    set sd_tracks {}
-    foreach stub $stubs {
-        lassign $stub kind net
-        if {$kind eq "sd" && $net ni $sd_tracks} {
-            set track_y($row,sd,$net) [expr {$top + 0.5 + [llength $sd_tracks] * $track_pitch}]
-            lappend sd_tracks $net
-        }
+    # Run each stub on Metal2 to its track in the channel above or below
+    foreach net $channel_nets($row,sd) {
+        set track_y($row,sd,$net) [expr {$top + 0.5 + $track_index($row,sd,$net) * $track_pitch}]
     }
-
-    # Run each stub on Metal2 to its track
     foreach stub $stubs {
         lassign $stub kind net stub_x stub_y
         set track $track_y($row,$kind,$net)
-        lappend track_x($row,$kind,$net) $stub_x
         if {$kind eq "sd"} {
             paint_box m2 [expr {$stub_x - 0.1}] $stub_y [expr {$stub_x + 0.1}] [expr {$track + 0.15}]
         } else {
@@ -397,54 +732,25 @@ foreach {row type} $all_rows {
         }
         paint_box via2 [expr {$stub_x - 0.1}] [expr {$track - 0.1}] [expr {$stub_x + 0.1}] [expr {$track + 0.1}]
     }
-    foreach net $gate_tracks {lappend channels [list $row gate $net]}
-    foreach net $sd_tracks {lappend channels [list $row sd $net]}
-    set y [expr {$top + 0.5 + ([llength $sd_tracks] - 1) * $track_pitch + 0.5}]
+    set y [expr {$top + 0.5 + ($track_count($row,sd) - 1) * $track_pitch + 0.5}]
 }
-
-# Reserve trunks under the capacitor terminals
-set cap_left [expr {$left + 0.5}]
 set cap_bottom [expr {$y + 3.0}]
-set trunks {}
-set cap_places {}
-foreach capacitor $capacitors {
-    lassign $capacitor name w l top_net bottom_net
-    set center_x [expr {$cap_left + $w / 2.0 + 0.6}]
-    set tab [expr {min(1.5, $w / 2.0 - 1.02)}]
-    lappend trunks [list $bottom_net [expr {$center_x - $tab}]] [list $top_net [expr {$center_x + $tab}]]
-    lappend cap_places [list $name $w $l $center_x [expr {$center_x + $tab}] [expr {$center_x - $tab}]]
-    set cap_left [expr {$cap_left + $w + 1.2 + 1.5}]
-}
-
-# Give every other net that spans channels a Metal4 trunk
-foreach channel $channels {
-    lassign $channel row kind net
-    dict lappend spans $net $channel
-}
-set slot [expr {$left + 0.4}]
-foreach net [dict keys $spans] {
-    if {[lsearch -index 0 $trunks $net] >= 0 || [llength [dict get $spans $net]] < 2} continue
-    while {[slot_taken $trunks $slot]} {set slot [expr {$slot + $trunk_pitch}]}
-    lappend trunks [list $net $slot]
-    set slot [expr {$slot + $trunk_pitch}]
-}
-puts "sense: [llength $trunks] trunks, [llength $channels] tracks"
 
 # Draw the tracks and join them to their trunks
-foreach channel $channels {
-    lassign $channel row kind net
-    set track $track_y($row,$kind,$net)
-    set xs $track_x($row,$kind,$net)
-    foreach trunk [lsearch -index 0 -inline -all $trunks $net] {
-        set trunk_x [lindex $trunk 1]
-        lappend xs $trunk_x
-        paint_box via3 [expr {$trunk_x - 0.1}] [expr {$track - 0.1}] [expr {$trunk_x + 0.1}] [expr {$track + 0.1}]
-        lappend trunk_y($trunk) $track
+foreach {row type} $all_rows {
+    foreach kind {gate sd} {
+        foreach net $channel_nets($row,$kind) {
+            set track $track_y($row,$kind,$net)
+            foreach trunk [lsearch -index 0 -inline -all $trunks $net] {
+                set trunk_x [lindex $trunk 1]
+                paint_box via3 [expr {$trunk_x - 0.1}] [expr {$track - 0.1}] [expr {$trunk_x + 0.1}] [expr {$track + 0.1}]
+                lappend trunk_y($trunk) $track
+            }
+            lassign $extent($row,$kind,$net) x1 x2
+            paint_box m3 [expr {$x1 - 0.15}] [expr {$track - 0.13}] [expr {$x2 + 0.15}] [expr {$track + 0.13}]
+            set label_at($net) [list m3 [expr {$x1 - 0.12}] $track]
+        }
     }
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [expr {max([tcl::mathfunc::max {*}$xs], $x1 + 0.3)}]
-    paint_box m3 [expr {$x1 - 0.15}] [expr {$track - 0.13}] [expr {$x2 + 0.15}] [expr {$track + 0.13}]
-    set label_at($net) [list m3 [expr {$x1 - 0.12}] $track]
 }
 
 # Place the capacitors, each plate with a tab down to its trunk
