@@ -21,7 +21,7 @@ stimulus: tools/gen_stimulus.py
 	$(PYTHON) tools/gen_stimulus.py
 
 # simulate the whole row at the typical corner: each input case's result, then the miss delay
-typical: netlists stimulus
+typical: netlists stimulus layout
 	$(SIGNOFF) sim $(CONFIG) inputs --corner tt
 	$(SIGNOFF) sim $(CONFIG) miss_delay --corner tt
 
@@ -53,7 +53,7 @@ signoff:
 
 # run the short whole-row benches at the range crossings that CI does not cover
 CROSSINGS := slow_cold fast_hot_low typical_cold typical_hot fast_wcs_passives slow_bcs_passives
-crossings: netlists stimulus
+crossings: netlists stimulus layout
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim bench/crossings.toml headroom --corner $$corner --out build/crossings/headroom_$$corner || exit 1; \
 		$(SIGNOFF) sim bench/crossings.toml inputs --corner $$corner --out build/crossings/inputs_$$corner || exit 1; \

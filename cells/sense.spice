@@ -42,12 +42,15 @@ Xbias_reset VBP BIAS_OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 * delay the sampling
 * The held nodes are joined to their amplifier and bias sides only late in
 * evaluation, once those have settled, so no charge is shared with a node
-* that sat at a rail through precharge. The 0.15/8 device delays the rising
-* edge by about 1 ns at ss_hot, and the falling edge stays prompt.
-Xsample_delay1_p sample_delay_b CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xsample_delay1_n sample_delay_b CLK VSS VSS sg13_lv_nmos w=0.15u l=8u
+* that sat at a rail through precharge. As drawn, with about 3 fF of wire on
+* sample_delay_b, the 0.15/1.8 device delays the rising edge of SAMPLE to
+* 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot. The 1 um PMOS and the
+* 0.5 um NMOS end the sample within 0.4 ns of the falling edge, so the bias
+* stops early in precharge.
+Xsample_delay1_p sample_delay_b CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
+Xsample_delay1_n sample_delay_b CLK VSS VSS sg13_lv_nmos w=0.15u l=1.8u
 Xsample_delay2_p SAMPLE sample_delay_b VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xsample_delay2_n SAMPLE sample_delay_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xsample_delay2_n SAMPLE sample_delay_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * stop the bias after sampling
 * BIAS_OFF rises only once both CLK and SAMPLE are low, so the bias and the
@@ -335,10 +338,12 @@ Xx_hold X MISS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 * MISS gate
 * A NOR of X and CLKB, so MISS falls as soon as CLK does and never waits for
 * X to recover in precharge. The 2 um series PMOS put the threshold high, so
-* MISS rises early as X falls.
+* MISS rises early as X falls. The 1 um clock NMOS brings MISS under a tenth
+* of VDD within 0.5 ns of the falling edge at ss_hot, against the drawn
+* wire and the output load.
 Xmiss_clock_p miss_stack CLKB VPWR VPWR sg13_lv_pmos w=2u l=0.13u
 Xmiss_x_p MISS X miss_stack VPWR sg13_lv_pmos w=2u l=0.13u
 Xmiss_x_n MISS X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-Xmiss_clock_n MISS CLKB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xmiss_clock_n MISS CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 .ends sense

@@ -173,40 +173,44 @@ says otherwise.
        mirror in a full match
      - blocking
      - four times the gate area on the pair and loads, and a 4:1 pair
-     - a DC sweep of MI per sample at every corner; the idle_mirror row now
-       also reads 0.33 at sf_cold on 30 samples
+     - idle_mirror row at ff_hot, fs_hot and ss_hot over 30 samples
+       (discrimination bench); the pair was made 9.6/0.5 in weak inversion,
+       and the row stands open at 0.116 at ff_hot
    * - R2
      - Main and replica feet sit at independent amplifier thresholds, so the
        reference over the mirrored leakage spreads far beyond a factor of two
      - blocking
      - one offset shared by both feet, or much lower offset
-     - discrimination_leak over 30 samples (open, mean less three sigma
-       negative)
+     - discrimination_leak over 30 samples, met after the shared threshold
+       of S4 (mean less three sigma 4.6 at ff_hot)
    * - R3
      - The mirror can sink at most twice the tail current, a few microamperes
        at 1.08 V, so FOOT rises toward 0.3 V
      - blocking
      - a current-defined tail of 11 uA or more at 1.08 V
-     - headroom and miss_delay at ss_hot (both open)
+     - the 12/0.5 tail of S table; foot_at_miss met (0.14 to 0.18 V),
+       miss_delay open at 1.69 ns at ss_hot on the extracted sense
    * - R4
      - At leakage-level currents the replica loop has two slow poles and
        little phase margin; the stability bench steps only 20 uA
      - serious
      - buffer the held gate, or a smaller replica tail
-     - a loop-gain run at 30 nA, 1 uA and 20 uA (not built)
+     - stability bench, steps of 30 nA, 1 uA and 19 uA at every corner;
+       loop_settled met, loop_overshoot open at 22.9 % at fs_hot
    * - R5
      - Below the threshold the main mirror passes nothing, so a miss is
        decided by a charge threshold on FOOT and MARGIN changes no outcome
      - serious
      - let MARGIN move the threshold
-     - a clocked margin run with a branch between the floor and twice it
-       (not built)
+     - not built: no clocked run places a branch between one and two
+       references; the margin bench runs every single-bit miss with MARGIN
+       high at ss_hot
    * - R6
      - The held gates drift while the clock is stopped and take tens to
        about a thousand cycles to recover
      - serious
      - stacked switches, and a stated restart count
-     - the restart row (pending)
+     - restart_low and restart_high rows at every corner
    * - R7
      - The margin_ratio rows need mean plus or minus three sigma within 1.9
        to 2.1, tighter than the PMOS matching allows
@@ -218,7 +222,8 @@ says otherwise.
      - The two amplifier tails add about 26 uW at tt
      - minor
      - a 1 uA replica tail
-     - power bench, sense figure 0.077 mW
+     - power bench by block; the sense takes 0.169 mW at tt and power
+       stands open
    * - R9
      - Device comments claimed an identical replica amplifier and a preset
        covering the tail wake-up
@@ -352,3 +357,44 @@ preset is set by the slow rise of G after the tail burst and by the slow fall
 of X, because the mirror copies one branch (about 25 uA at ss_hot) at a gain
 of one. A gain of two was tried and lost the idle-mirror row at ff_hot
 (doc/failures.rst), so the miss delay stands open in signoff/pending.
+
+The same bench was run again with the sense extracted from its drawn layout,
+after the preset chain was sized for the drawn wires (doc/failures.rst). The
+delay is 1.69 ns. Times are after CLK crosses 50 %, for the miss at bit 39.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 40
+
+   * - Event
+     - Time (ns)
+     - Reading
+   * - clk_row at 50 %
+     - 0.12
+     - the sense's clock wire adds about 0.01 ns
+   * - SL39 at 50 %
+     - 0.31
+     - unchanged, the search path is on its schematic
+   * - PRESET falls
+     - 0.43
+     - the release is back at the schematic's timing
+   * - G at 0.18 V, then 0.38 V
+     - 0.56, 0.84
+     - 9.5 fF of wire and the pair and load drains on G; FOOT peaks at
+       0.157 V and ML droops to 0.38 V
+   * - X below 90 % of VDD
+     - 1.13
+     - G at about 0.5 V, where the mirror starts to pass the branch
+   * - X at 50 %
+     - 1.50
+     - 6.3 fF of wire on X
+   * - MISS at 50 %
+     - 1.68
+     - the NOR switches once X is well under VDD less a PMOS threshold
+
+VHOLD fell from 0.42 to 0.37 V through the evaluation, RG stayed near
+0.05 V and the return-mirror gate near 0.87 V. The mirror passes nothing
+until G has climbed about 0.45 V from VSS, and that climb takes 0.55 ns of
+the 1.25 ns after the release. A G preset near the mirror threshold would
+remove most of it, but its bias would run through precharge and a clock
+stop, so it is not taken while standby is at 2 of its 3 uA.

@@ -175,8 +175,48 @@ Preset delay
 
 Gates of 1 um in the preset delay chain released FOOT, MI and G about 1 ns
 after the clock edge at ss_hot, and MISS never rose within the evaluation.
-Gates of 0.35 um still cost 0.3 ns. The chain now uses 0.2 um gates, and a
+Gates of 0.35 um still cost 0.3 ns. The chain was given 0.2 um gates, and a
 NAND with CLK sets PRESET again as soon as CLK falls.
+
+Preset release with the drawn wires
+-----------------------------------
+
+In the first drawn sense, the preset chain and G carried 20 to 30 fF of wire
+each, and in the row at ss_hot PRESET did not fall within the evaluation. The
+wires were shortened (G from 25.6 to 9.5 fF, X from 26.5 to 6.3 fF, each
+delay node to under 3.5 fF), and the far-end miss delay at ss_hot came to
+2.05 ns against 1.32 ns on the schematic (miss_delay bench). The waveforms
+showed PRESET falling 0.58 ns after clk_row instead of 0.29 ns, because the
+chain's 0.15 um NMOS and 0.3/0.2 PMOS, sized for gate loads alone, now drove
+about 3 fF of wire each, and the 0.6 um NAND stack drove 6.5 fF on PRESET.
+Doubling those devices at their 0.2 um lengths left 1.74 ns. The delay stages
+are now 0.3/0.13 and 0.6/0.13 and the NAND stack 1.2 um, so the release comes
+0.30 ns after clk_row at ss_hot and 0.13 ns at ff_hot, as on the schematic
+before. The extracted delay is 1.69 ns. The rest of the difference from the
+schematic is the rise of G and the fall of X, which carry 9.5 and 6.3 fF of
+wire.
+
+MISS left high in precharge with the drawn sense
+------------------------------------------------
+
+With the sense extracted, MISS was still at 0.13 to 0.15 V 0.5 ns after the
+falling edge in every miss cycle at ss_hot, above a tenth of VDD, so the
+inputs, function and restart benches counted each miss as an error (64
+errors in the function bench). The 0.5 um clock NMOS of the MISS gate pulled
+down 4.5 fF of drawn wire and the 5 fF output load alone, after CLKB had
+risen 0.2 ns behind CLK. It is now 1 um, and the inputs bench at ss_hot shows
+no MISS in precharge above 6 mV.
+
+Faster tail and wider G diode
+-----------------------------
+
+Two changes were tried on the extracted sense at ss_hot and the fast corners
+and not kept. A 16/0.5 main tail in place of 12/0.5 cut the far-end miss
+delay only from 1.69 to 1.67 ns (miss_delay bench), so G is not held back by
+the tail current. A 1.5/0.26 G diode in place of 1/0.26 cut the overshoot of
+the 19 uA step from 22.9 to 11.6 % at fs_hot (stability bench), but the miss
+delay rose to 1.82 ns, and the idle mirror output at ff_hot did not move
+(discrimination bench, three samples).
 
 Mirror gain of two
 ------------------

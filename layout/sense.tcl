@@ -30,10 +30,10 @@ set devices {
     {Xbias_off_sample_p   p     0.3  0.13 1 -              logic_p      BIAS_OFF        SAMPLE       bias_off_stack}
     {Xbias_off_clock_n    n     0.15 0.13 1 -              logic_n      BIAS_OFF        CLK          VSS}
     {Xbias_off_sample_n   n     0.15 0.13 1 -              logic_n      BIAS_OFF        SAMPLE       VSS}
-    {Xsample_delay1_p     p     0.3  0.13 1 -              logic_p      sample_delay_b  CLK          VPWR}
-    {Xsample_delay1_n     n     0.15 8    1 -              logic_n      sample_delay_b  CLK          VSS}
+    {Xsample_delay1_p     p     1    0.13 1 -              logic_p      sample_delay_b  CLK          VPWR}
+    {Xsample_delay1_n     n     0.15 1.8  1 -              logic_n      sample_delay_b  CLK          VSS}
     {Xsample_delay2_p     p     0.3  0.13 1 -              logic_p      SAMPLE          sample_delay_b VPWR}
-    {Xsample_delay2_n     n     0.15 0.13 1 -              logic_n      SAMPLE          sample_delay_b VSS}
+    {Xsample_delay2_n     n     0.5  0.13 1 -              logic_n      SAMPLE          sample_delay_b VSS}
     {Xbias_sample         n     0.3  0.13 1 -              bias         VBP             SAMPLE       VHOLD}
     {Xbias_hold           c     4    4    1 -              caps         VPWR            -            VHOLD}
     {Xthreshold_hold      c     8    8    1 -              caps         VTH             -            VSS}
@@ -88,7 +88,7 @@ set devices {
     {Xmiss_clock_p        p     2    0.13 2 -              logic_p      miss_stack      CLKB         VPWR}
     {Xmiss_x_p            p     2    0.13 2 -              logic_p      MISS            X            miss_stack}
     {Xmiss_x_n            n     0.3  0.13 1 -              logic_n      MISS            X            VSS}
-    {Xmiss_clock_n        n     0.5  0.13 1 -              logic_n      MISS            CLKB         VSS}
+    {Xmiss_clock_n        n     1    0.13 1 -              logic_n      MISS            CLKB         VSS}
 }
 
 # Common-centroid groups: unit width, and the row that takes the mirror half
