@@ -175,7 +175,7 @@ says otherwise.
      - four times the gate area on the pair and loads, and a 4:1 pair
      - idle_mirror row at ff_hot, fs_hot and ss_hot over 30 samples
        (discrimination bench); the pair was made 9.6/0.5 in weak inversion,
-       and the row stands open at 0.116 at ff_hot
+       and the row stands open at 0.117 at ff_hot
    * - R2
      - Main and replica feet sit at independent amplifier thresholds, so the
        reference over the mirrored leakage spreads far beyond a factor of two
@@ -189,14 +189,14 @@ says otherwise.
      - blocking
      - a current-defined tail of 11 uA or more at 1.08 V
      - the 12/0.5 tail of S table; foot_at_miss met (0.14 to 0.18 V),
-       miss_delay open at 1.69 ns at ss_hot on the extracted sense
+       miss_delay open at 1.81 ns at ss_hot on the extracted sense
    * - R4
      - At leakage-level currents the replica loop has two slow poles and
        little phase margin; the stability bench steps only 20 uA
      - serious
      - buffer the held gate, or a smaller replica tail
      - stability bench, steps of 30 nA, 1 uA and 19 uA at every corner;
-       loop_settled met, loop_overshoot open at 22.9 % at fs_hot
+       loop_settled met, loop_overshoot open at 22.8 % at fs_hot
    * - R5
      - Below the threshold the main mirror passes nothing, so a miss is
        decided by a charge threshold on FOOT and MARGIN changes no outcome
@@ -217,12 +217,13 @@ says otherwise.
      - minor
      - none taken: the band stays as written, and the rows stand open with
        their figures
-     - discrimination bench
+     - discrimination bench; 1.884 to 2.108 at tt over 30 samples on the
+       extracted sense, open
    * - R8
      - The two amplifier tails add about 26 uW at tt
      - minor
      - a 1 uA replica tail
-     - power bench by block; the sense takes 0.169 mW at tt and power
+     - power bench by block; the sense takes 0.183 mW at tt and power
        stands open
    * - R9
      - Device comments claimed an identical replica amplifier and a preset
@@ -359,8 +360,9 @@ of one. A gain of two was tried and lost the idle-mirror row at ff_hot
 (doc/failures.rst), so the miss delay stands open in signoff/pending.
 
 The same bench was run again with the sense extracted from its drawn layout,
-after the preset chain was sized for the drawn wires (doc/failures.rst). The
-delay is 1.69 ns. Times are after CLK crosses 50 %, for the miss at bit 39.
+after the preset chain, the MISS gate and the sampling delay were sized for
+the drawn wires (doc/failures.rst). The delay is 1.81 ns. Times are after CLK
+crosses 50 %, for the miss at bit 39.
 
 .. list-table::
    :header-rows: 1
@@ -370,31 +372,35 @@ delay is 1.69 ns. Times are after CLK crosses 50 %, for the miss at bit 39.
      - Time (ns)
      - Reading
    * - clk_row at 50 %
-     - 0.12
-     - the sense's clock wire adds about 0.01 ns
+     - 0.11
+     - clock driver delay
    * - SL39 at 50 %
-     - 0.31
-     - unchanged, the search path is on its schematic
+     - 0.30
+     - the search path is on its schematic
    * - PRESET falls
-     - 0.43
+     - 0.42
      - the release is back at the schematic's timing
    * - G at 0.18 V, then 0.38 V
-     - 0.56, 0.84
+     - 0.63, 1.01
      - 9.5 fF of wire and the pair and load drains on G; FOOT peaks at
-       0.157 V and ML droops to 0.38 V
+       0.174 V and ML droops to 0.40 V
    * - X below 90 % of VDD
-     - 1.13
-     - G at about 0.5 V, where the mirror starts to pass the branch
+     - 1.21
+     - G near 0.5 V, where the mirror starts to pass the branch
    * - X at 50 %
-     - 1.50
+     - 1.58
      - 6.3 fF of wire on X
    * - MISS at 50 %
-     - 1.68
+     - 1.81
      - the NOR switches once X is well under VDD less a PMOS threshold
+   * - SAMPLE at 50 %
+     - 1.74
+     - the held nodes are joined after the decision
 
-VHOLD fell from 0.42 to 0.37 V through the evaluation, RG stayed near
-0.05 V and the return-mirror gate near 0.87 V. The mirror passes nothing
-until G has climbed about 0.45 V from VSS, and that climb takes 0.55 ns of
-the 1.25 ns after the release. A G preset near the mirror threshold would
-remove most of it, but its bias would run through precharge and a clock
-stop, so it is not taken while standby is at 2 of its 3 uA.
+VTH is 36 mV at the clock edge and 60 mV by 0.5 ns. VHOLD fell from 0.48 to
+0.38 V through the evaluation before it was sampled, RG stayed near 0.08 V
+and the return-mirror gate near 0.85 V. The mirror passes nothing until G
+has climbed about 0.45 V from VSS, and that climb takes 0.6 ns of the 1.4 ns
+after the release. A G preset near the mirror threshold would remove most of
+it, but its bias would run through precharge and a clock stop, so it is not
+taken while standby is at 2 of its 3 uA.

@@ -192,9 +192,8 @@ about 3 fF of wire each, and the 0.6 um NAND stack drove 6.5 fF on PRESET.
 Doubling those devices at their 0.2 um lengths left 1.74 ns. The delay stages
 are now 0.3/0.13 and 0.6/0.13 and the NAND stack 1.2 um, so the release comes
 0.30 ns after clk_row at ss_hot and 0.13 ns at ff_hot, as on the schematic
-before. The extracted delay is 1.69 ns. The rest of the difference from the
-schematic is the rise of G and the fall of X, which carry 9.5 and 6.3 fF of
-wire.
+before. The extracted delay was then 1.69 ns, with the sampling fault
+described below still in place.
 
 MISS left high in precharge with the drawn sense
 ------------------------------------------------
@@ -207,16 +206,48 @@ down 4.5 fF of drawn wire and the 5 fF output load alone, after CLKB had
 risen 0.2 ns behind CLK. It is now 1 um, and the inputs bench at ss_hot shows
 no MISS in precharge above 6 mV.
 
+Sampling lost at the slow corners in the drawn sense
+----------------------------------------------------
+
+In the drawn sense sample_delay_b carries about 3 fF of wire, and the
+0.15/8 NMOS pulled it down so slowly that SAMPLE never rose within the
+evaluation at ss_hot (sample_delay_b was still at 0.8 V when CLK fell). The
+held reference then kept the value of the operating point. The clocked
+benches, which start from that point, passed, but restart_high at ss_hot and
+sf_cold found no correct result in 29 cycles, and the 1.69 ns miss delay of
+that layout was measured with a reference that never moved. A 0.15/2.5
+device gave SAMPLE from 1.89 to 2.60 ns at ss_hot, and the miss delay rose to
+1.88 ns, because the bias then ran 0.6 ns into precharge and VTH started each
+evaluation higher. A NOR with CLKB that ends the sample with the clock gave
+1.75 ns on a hand-edited netlist, but the layout script found no room for its
+trunk. The sense now has a 0.15/1.8 device with a 1 um pull-up and a 0.5 um
+inverter NMOS: SAMPLE is high from 1.62 to 2.39 ns at ss_hot and from 0.79 to
+2.19 ns at ff_hot, and the extracted miss delay at ss_hot is 1.81 ns
+(miss_delay bench).
+
 Faster tail and wider G diode
 -----------------------------
 
-Two changes were tried on the extracted sense at ss_hot and the fast corners
-and not kept. A 16/0.5 main tail in place of 12/0.5 cut the far-end miss
-delay only from 1.69 to 1.67 ns (miss_delay bench), so G is not held back by
-the tail current. A 1.5/0.26 G diode in place of 1/0.26 cut the overshoot of
+Two changes were tried on the extracted sense at ss_hot and the fast corners,
+before the sampling was restored, and not kept. A 16/0.5 main tail in place
+of 12/0.5 cut the far-end miss delay only from 1.69 to 1.67 ns (miss_delay
+bench), so G is not held back by the tail current. A 1.5/0.26 G diode in place of 1/0.26 cut the overshoot of
 the 19 uA step from 22.9 to 11.6 % at fs_hot (stability bench), but the miss
 delay rose to 1.82 ns, and the idle mirror output at ff_hot did not move
 (discrimination bench, three samples).
+
+Lower loop threshold
+--------------------
+
+With sampling restored the far-end miss at ss_hot came at 1.81 ns on the
+extracted sense, and the latch at the falling edge missed every miss at
+ss_hot. The rppd resistor under the bias was shortened from 11.4 to 8.5 and
+7 um, which lowers VTH and lets G rise earlier. The delay fell to 1.73 and
+1.69 ns, but the MARGIN-high miss at ss_hot was still late (inputs bench),
+the noise-margin peak at ff_hot rose to 0.175 V and then to a full false miss
+(1.34 V), and the idle mirror output at ff_hot rose from about 0.08 to 0.12
+and 0.16 of the reference (discrimination bench, six samples). The
+11.4 um resistor was kept.
 
 Mirror gain of two
 ------------------

@@ -8,9 +8,9 @@ line (FOOT). The match line has no keeper. During evaluation FOOT feeds a
 regulated cascode current mirror, and the mirrored current is compared at the
 node X with a reference copied from a bank of off compare branches, so a
 single differing bit is told from the full-match leakage by current, not by a
-voltage threshold on the match line. This is a first cut: every block is
-transistors, the row does its job at the typical corner, and the figures
-below say where it does not yet meet the specification.
+voltage threshold on the match line. Every block is transistors, and the
+sense amplifier is drawn in Magic and simulated as extracted in the row. The
+self-test sequencer and the real-number model are not built yet.
 
 ```
  CLK ──► clock_driver ──► clk_row, clkb_row, WL, wen_row, test_row
@@ -22,30 +22,139 @@ below say where it does not yet meet the specification.
  MARGIN ─► sense                                            (sequencer: not built yet)
 ```
 
+## Sense amplifier
+
+While CLK is low, ML is precharged, X is held at VPWR and PRESET holds FOOT,
+the mirror input MI and the mirror gate G at VSS. PRESET is released about
+0.3 ns after the clock rises at ss_hot (0.13 ns at ff_hot), once the tail
+current and the clocked foot's channel charge have settled. A PMOS pair then
+holds MI at a threshold VTH of about 40 to 60 mV, taken from an rppd resistor
+under the rhigh bias resistor, and drives G. A full match leaves MI under VTH
+and G low. A differing bit charges FOOT above VTH, the amplifier lifts G, and
+the cascode mirror copies the branch current into X at a gain of one.
+
+The reference into X is the sum of two parts. The replica part copies a bank
+of 80 off compare branches, one full match of leakage, through a replica
+amplifier regulated to the same VTH, a replica mirror of gain two and a PMOS
+return mirror of gain five, so it is ten full-match leakages. The floor part
+is a small PMOS biased from the held tail bias VHOLD, and it keeps the
+reference up at the slow corner where leakage is smallest. The replica gate
+RG and VHOLD are sampled late in each evaluation and held on MIM capacitors
+through precharge. MARGIN switches in a second, identical return output with
+its own floor, so both parts double together. MISS is the NOR of X and CLKB,
+so it falls as soon as the clock does.
+
+| Device | Size | Reason |
+|---|---|---|
+| main tail | 12/0.5 PMOS from the 1/0.5 bias diode | about 90 uA at ss_hot, so G can rise within the evaluation |
+| main pair | 9.6/0.5 PMOS | weak inversion, about 1.4 mV of offset |
+| pair loads | 8/0.5 NMOS | keep the MI-side device saturated at ff_hot |
+| mirror | 2/0.26 input and output, 1 um cascode | gain of one, small gate load on G |
+| replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
+| return mirror | 2/1 PMOS, five outputs | reference at ten full-match leakages |
+| MISS gate | 2 um series PMOS, 1 um clock NMOS | early rise as X falls, quick fall in precharge |
+| sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
+
 ## Results
 
-Every figure comes from one `signoff run signoff/mudtagmatch.toml` of this
-revision (the CI command) on the schematic, with the kit's `cparasitic` wire
-estimates; nothing is extracted yet, because the sensing core is not drawn.
-Mismatch rows use 30 fixed-seed samples.
+Every figure below comes from one `signoff run signoff/mudtagmatch.toml` on a
+clean clone of this design (the command that CI runs), with the sense
+extracted from its drawn layout and the rest of the row on its schematic
+with the kit's `cparasitic` wire estimates. Mismatch rows use 30 fixed-seed
+samples. The row does its job at tt, ff_hot, fs_hot and sf_cold. At ss_hot
+MISS rises about 1.8 ns after the clock, too late for a latch at the falling
+edge, so misses are latched as matches there.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 errors in 100 searches | function, tt | met |
-| function | 0 errors | 0 at tt, ff_hot, fs_hot; 121 at ss_hot, 73 at sf_cold (late MISS) | function, all corners | open |
-| miss_delay | ≤ 1.2 ns | 1.90 ns (1.12 ns at tt) | miss_delay, ss_hot | open |
-| noise_margin | ≤ 0.132 V | 0.0012 V | noise_margin, ff_hot | met |
-| discrimination_branch | ≥ 2 (mean − 3σ) | 17 to 164, mean − 3σ −11 | discrimination, ss_hot | open |
-| discrimination_leak | ≥ 2 (mean − 3σ) | 6.1 to 32, mean − 3σ −3.9 | discrimination, ff_hot | open |
-| power | ≤ 0.4 mW | 0.416 mW (search 0.264, clock 0.074, sense 0.077) | power, tt | open |
-| standby | ≤ 3 uA | 1.82 uA, sequencer not included | standby, ff_hot | met |
-| loop_overshoot (own) | ≤ 20 % | 0 % (response still creeping at the end of the window) | stability, all corners | met |
-| input_cases (own) | 0 errors | 1 at tt, ff_hot, fs_hot; 5 at sf_cold; 9 at ss_hot | inputs, all corners | open |
+| function | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 22 at ss_hot | function, every corner | open |
+| miss_delay | ≤ 1.2 ns | 1.81 ns (1.32 ns with the schematic sense) | miss_delay, ss_hot | open |
+| noise_margin | ≤ 0.132 V | 0.075 V | noise_margin, ff_hot | met |
+| discrimination_branch | ≥ 2 (mean − 3σ) | 9.9 | discrimination, ss_hot | met |
+| discrimination_leak | ≥ 2 (mean − 3σ) | 4.5 | discrimination, ff_hot | met |
+| power | ≤ 0.4 mW | 0.526 mW (search 0.264, sense 0.183, clock 0.079) | power, tt | open |
+| standby | ≤ 3 uA | 2.04 uA, sequencer not included | standby, ff_hot | met |
+| input_cases (own) | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 6 at ss_hot | inputs, every corner | open |
+| foot_at_miss (own) | ≤ 0.2 V | 0.15 to 0.19 V | headroom, tt, ss_hot, sf_cold | met |
+| foot_rise (own) | ≤ 0.55 ns | 0.38 ns at tt, 0.69 ns at ss_hot, 0.56 ns at sf_cold | headroom | open |
+| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.117 at ff_hot, 0.072 at fs_hot, 0.032 at ss_hot | discrimination | open |
+| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.884 to 2.108 at tt, mean 2.00 | discrimination, every corner | open |
+| loop_overshoot (own) | ≤ 20 % | 11 to 23 %, highest at fs_hot | stability, every corner | open |
+| loop_settled (own) | ≤ 2 % | 0.07 % | stability, every corner | met |
+| reference_clocked (own) | 0.75 to 1.25 | 0.41 to 1.83 | reference, every corner | open |
+| restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner but ss_hot; 29 (never correct) at ss_hot | restart benches | open |
 | model_agreement, sequencer rows | | not built | | open |
 
-The open items, with their reasons, are listed in `signoff/pending`, which CI
-prints. doc/failures.rst records the input stages that were tried, and
-doc/design_review.rst keeps the review of the plan.
+Each open row stands in `signoff/pending` with its figure and the analysis,
+and CI prints that list. doc/failures.rst records the designs that were tried
+and why they were left, and doc/design_review.rst keeps the reviews of the
+plan and of the sense with the run that covers each finding, and the
+waveforms of the far-end miss at ss_hot.
+
+## Drawn sense
+
+The sense is drawn by layout/sense.tcl in Magic from the kit's device
+generators, with explicit wires and no router. The mirror, the amplifier
+pairs, the replica mirror and the return-mirror outputs are placed in common
+centroid with dummies, the replica bank is an array of identical two-device
+stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
+directly above their NMOS, and the trunks of the delay chain and of G, X, MI,
+PRESET and MISS are placed first, next to their rows. The cell is
+41.3 × 114.2 um (4,711 um² of drawn area by the LVS report).
+
+![sense layout](doc/sense_layout.png)
+
+`signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
+the kit's deck, LVS against cells/sense.spice (237 devices), and the
+discrimination bench on the extracted netlist with its own rows. It ends
+SIGNOFF PASS, with a branch ratio of 9.9 at ss_hot and a leakage ratio of
+4.5 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
+ratio of 2.005 at the nominal point. The extracted wire capacitance on the nets that set the
+speed is listed below (extracted netlist of that run).
+
+| Net | Wire (fF) | Net | Wire (fF) |
+|---|---|---|---|
+| G | 9.4 | clk_delay1 | 3.2 |
+| MI | 8.4 | clk_delay2 | 3.5 |
+| PRESET | 6.6 | sample_delay_b | 3.3 |
+| X | 6.0 | miss_stack | 2.4 |
+| MISS | 4.3 | MARGIN_B | 2.9 |
+
+`make rules` measures two kit rules that the KLayout deck leaves to the
+designer: every part of an N+ area outside a well lies within 20 um of a
+substrate tie (LU.b), and the wider space beside wide lines on Metal1 to
+Metal5 and TopMetal2. tools/kit_rules.py does this, and tests/test_kit_rules.py
+checks it on small layouts drawn in the test, one of each rule violated
+among them.
+
+Two planted faults are run in signoff/sense.toml. margin_switch_polarity
+puts MARGIN instead of MARGIN_B on the MARGIN switch, in the schematic and
+the layout script alike, and the sense_margin_ratio row of the extracted
+sense catches it (about 0.5). It was first aimed at the row's own
+margin_ratio_low row, which now fails without the fault over 30 samples.
+tie_ring_sides drops the tie ring's long sides, and `make rules` reports the
+LU.b violation.
+
+## Range crossings
+
+`make crossings` runs the headroom and inputs benches once at the crossings
+that the CI corners do not cover, with the extracted sense. It was run once
+on this design.
+
+| Crossing | MOS, supply, temperature, passives | Miss delay | FOOT at MISS | Input errors |
+|---|---|---|---|---|
+| slow_cold | ss, 1.08 V, -20 C, wcs | 1.76 ns | 0.151 V | 1 |
+| fast_hot_low | ff, 1.08 V, 110 C, bcs | 0.97 ns | 0.177 V | 0 |
+| typical_cold | tt, 1.2 V, -20 C | 0.98 ns | 0.182 V | 0 |
+| typical_hot | tt, 1.2 V, 110 C | 1.02 ns | 0.201 V | 0 |
+| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.65 ns | 0.221 V | 0 |
+| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.77 ns | 0.172 V | 1 |
+
+At slow_cold and slow_bcs_passives the miss with MARGIN high is latched
+late, as at ss_hot. At typical_hot and fast_wcs_passives FOOT stands above
+the 0.2 V that the foot_at_miss row allows at its own corners. Both are
+listed in signoff/pending.
 
 ## Ports
 
@@ -77,43 +186,53 @@ each case:
 
 ## Using it
 
-You need the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Python 3 with pytest,
-GNU make, and `signoff`, the project's sign-off tool. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that every
-failing item stands in signoff/pending.
+You need the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Magic, Python 3 with
+pytest and the klayout module, GNU make, and `signoff`, the project's
+sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed
+off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ```
-make        # generates the netlists and stimulus, simulates the whole row at tt and prints its results
-make test   # what CI runs: pytest, then signoff run on every configuration in signoff/, then the pending list
+make            # draws the sense, then simulates the row at tt: each input case's result and the miss delay
+make test       # what CI runs: layout, kit rules, pytest, then signoff run on every configuration, then the pending list
+make crossings  # headroom and inputs benches at the range crossings, outside CI
 ```
 
-`make crossings` runs the shortest whole-row bench at the range crossings
-that CI does not cover. It has not been run yet.
+`make` takes about 5 minutes on one core. `.ci/run` installs what is
+missing and calls `make test`.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | cells/ | one SPICE subcircuit per leaf block, and the generated tag_row and mudtagmatch levels |
-| bench/ | ngspice decks, the neighbour-row load and generated bench wrappers |
+| layout/ | the Magic script that draws the sense |
+| bench/ | ngspice decks, the neighbour-row load, generated bench wrappers and the crossing configuration |
 | tests/cases/ | generated stimulus, sampling measures and expected results, from tools/gen_stimulus.py |
+| tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | measure/ | the function-error measurement that the clocked benches run after ngspice |
-| tools/ | the netlist and stimulus generators |
-| signoff/ | the configuration, the locked limits and the pending list |
+| tools/ | the netlist and stimulus generators, the kit rule script and the layout plot |
+| signoff/ | the configurations, the locked limits and the pending list |
+| doc/ | the design review, the design failures and the layout plot |
 
 ## Bench run times
 
-Wall time of one `signoff sim` at one corner on this machine, with up to eight
-runs sharing it. These are single observations, not benchmarks.
+Wall time of one bench at one corner in run A, with eight ngspice runs
+sharing eight cores. These are single observations.
 
 | Bench | Simulated time | Wall time |
 |---|---|---|
-| function | 410 ns | 45 min (tt) |
-| miss_delay | 22 ns | 1.5 min (tt), 2.3 min (ss_hot) |
-| headroom | 22 ns | 3 min (ss_hot) |
-| inputs | 58 ns | 6 to 7 min |
-| power | 166 ns | about 19 min (tt) |
+| function | 410 ns | 18 to 21 min |
+| margin | 330 ns | 14 min (ss_hot) |
+| power | 166 ns | 8 min (tt) |
+| restart_low, restart_high | 118 ns | 5 to 6 min |
+| inputs | 70 ns | 3 to 4 min |
+| noise_margin | 86 ns | 4 min (ff_hot) |
+| miss_delay | 22 ns | 1.4 min (ss_hot) |
+| headroom | 22 ns | 1.1 min |
 | standby | 40 ns | under 1 min (ff_hot) |
-| noise_margin | 86 ns | 7 min (ff_hot) |
-| discrimination | DC, 30 samples | about 1 min |
-| stability | 15 ns | under 1 min |
+| reference | DC and 10 ns | under 1 min |
+| stability | 445 ns, DC-like steps | under 1 min |
+| discrimination | DC, 30 samples a corner | 4 s a sample |
+
+The whole `signoff run signoff/mudtagmatch.toml` took 30 min in run A, and
+the CI as a whole takes a few minutes more, above the aim of 30 minutes.
