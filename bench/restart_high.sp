@@ -25,5 +25,5 @@ Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 * power-up with the held replica gate at VPWR and the return gate at VSS
 .ic v(xdut.xsense.rg)={vdd} v(xdut.xsense.rga)={vdd} v(xdut.xsense.return_gate)=0
 
-.tran 20p 118n 0 100p
+.tran 20p 70n 0 100p
 .end

@@ -26,5 +26,5 @@ Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 * to VPWR, and the replica bank charge its foot
 .ic v(xdut.xsense.rg)=0 v(xdut.xsense.rga)=0 v(xdut.xsense.return_gate)={vdd} v(xdut.xsense.rfoot)=0.5 v(xdut.xsense.rmi)=0.5
 
-.tran 20p 118n 0 100p
+.tran 20p 70n 0 100p
 .end

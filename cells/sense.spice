@@ -89,7 +89,7 @@ Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
 Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
 * G diode takes the amplifier current, so the loop has one slow pole at FOOT.
-Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
+Xgate_diode G G VSS VSS sg13_lv_nmos w=1.2u l=0.26u
 * 1 um reset clears G quickly when CLK falls, so X recovers in precharge
 Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=1u l=0.13u
 
@@ -311,8 +311,10 @@ Xreturn_out4 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 * bias floor, a fixed share of the reference
 * It narrows the reference spread at the slow corner, where leakage is
 * smallest, and stays under a third of the reference at the fast corner.
-* X is held at VPWR in precharge, so no current flows then.
-Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.4u l=1u
+* X is held at VPWR in precharge, so no current flows then. 0.8/2, four
+* times the area of a 0.4/1 device at the same ratio: the floors set most of
+* the MARGIN ratio's spread, which this cuts to about a third.
+Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 * always-on series device, the twin of the MARGIN switch
 Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 
@@ -323,7 +325,7 @@ Xmargin_out1 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out2 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out3 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out4 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.4u l=1u
+Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 Xmargin_switch X MARGIN_B margin_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_p MARGIN_B MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_n MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u

@@ -285,3 +285,56 @@ where the held nodes float and the solver places them freely, so it could not
 show the replica's own standby current. The clocked benches and the standby
 bench now start with CLK high, so the operating point has the held reference
 at its settled level, and the standby bench stops the clock at 1 ns.
+
+Foot preset to the loop threshold and a G preset level
+------------------------------------------------------
+
+To shorten the G swing after the preset, FOOT and MI were preset to VTH
+instead of VSS, and G through its preset switch to a diode-connected twin of
+the mirror fed from the bias by a 0.15/1.5 or 0.15/3 PMOS that runs while CLK
+is high. The far-end miss delay at ss_hot fell from 1.20 to 1.12 ns on the
+schematic sense, with either source (miss_delay bench, schematic, one run
+each). The waveforms showed the preset level reaching only 0.2 V 1.4 ns after
+the clock: a source of a few hundred nanoamperes cannot lift G's 20 fF within
+the 0.3 ns preset window, and one strong enough to do so would leave a
+branch-level current in the mirror in every full match. The gain came from
+FOOT and MI starting at VTH, and FOOT reached 0.1 V only 0.03 ns earlier. It
+was not kept: 0.08 ns closes no row, and the full-match benches were not run
+on it.
+
+Smaller tail and a tail stopped by MISS
+---------------------------------------
+
+Two ways to bring the sense's power down were run on the schematic sense at
+tt (power bench) and ss_hot (miss_delay bench), one run each. Against 0.482 mW
+(sense 0.144 mW) and 1.20 ns: a 6/0.5 main tail gave 0.439 mW (sense 0.102)
+and 1.39 ns; a 2 um PMOS gated by MISS in series with the tail switch gave
+0.432 mW (sense 0.096) and 1.41 ns, because the series device takes the
+tail's headroom at 1.08 V. With both series devices at 4 um the delay cost
+fell to 0.04 ns (1.29 against 1.25 ns with the 1.2 um G diode below) and the
+power to 0.450 mW (sense 0.113). None
+reaches 0.4 mW: the search lines alone draw 0.26 mW, so the sense and the
+clock must share 0.14 mW, and every microampere taken from the tail lengthens
+the miss delay, which is already over its limit. None was kept.
+
+Wider G diode
+-------------
+
+The 19 uA step into FOOT overshot by 22.8 % at fs_hot and 21.6 % at ff_hot on
+the extracted sense with the 1/0.26 G diode (stability bench). A 1.2/0.26
+diode gives 18.0 % at fs_hot and 17.4 % at ff_hot, and the extracted far-end
+miss delay at ss_hot rises from 1.81 to 1.88 ns (miss_delay bench, one run
+each). It was kept: the loop's stability is a limit of its own, and the miss
+delay misses its limit with either diode.
+
+MARGIN ratio spread
+-------------------
+
+Over 30 samples the MARGIN ratio of the extracted sense spread with a sigma
+of 0.037 at tt, so mean less and plus three sigma fell at 1.884 and 2.108,
+outside 1.9 to 2.1. On the schematic sense, return-mirror outputs of 4/2 in
+place of 2/1 left the spread where it was (sigma 0.0277 both), while the two
+bias floors at 0.8/2 in place of 0.4/1, the same ratio at four times the
+area, brought it to 0.0135: the floors set the spread. With the larger floors
+drawn, the extracted sense gives 1.962 to 2.039 at tt and at least 1.951 and
+at most 2.049 at every corner (discrimination bench, 30 samples each). Kept.

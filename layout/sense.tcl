@@ -46,7 +46,7 @@ set devices {
     {Xpair_main_ref       p     9.6  0.5  1 pair_main      pair_main    G               VTH          tail_main}
     {Xload_main_diode     n     8    0.5  4 -              loads        pair_main       pair_main    VSS}
     {Xload_main_out       n     8    0.5  4 -              loads        G               pair_main    VSS}
-    {Xgate_diode          n     1    0.26 1 -              main         G               G            VSS}
+    {Xgate_diode          n     1.2  0.26 1 -              main         G               G            VSS}
     {Xgate_reset          n     1    0.13 1 -              main         G               PRESET       VSS}
     {Xmirror_in           n     2    0.26 1 mirror_main    main         MI              G            VSS}
     {Xmirror_out          n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
@@ -72,14 +72,14 @@ set devices {
     {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
-    {Xfloor               p     0.4  1    1 -              logic_p      reference_drain VHOLD        VPWR}
+    {Xfloor               p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
     {Xreturn_series       p     0.3  0.13 1 -              logic_p      X               VSS          reference_drain}
     {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
-    {Xmargin_floor        p     0.4  1    1 -              logic_p      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor        p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
     {Xmargin_switch       p     0.3  0.13 1 -              logic_p      X               MARGIN_B     margin_drain}
     {Xmargin_inv_p        p     0.3  0.13 1 -              logic_p      MARGIN_B        MARGIN       VPWR}
     {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}

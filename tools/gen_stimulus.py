@@ -226,14 +226,17 @@ def noise_cycles():
 def headroom_cycles():
     rng = random.Random(2031)
     word = pattern(rng)
-    return [write(word), search(word), search(word, BITS - 1), search(word), search(word, 0)]
+    # the far-end miss again last, for the loop speed against the branch current held from cycle 2
+    return [write(word), search(word), search(word, BITS - 1), search(word), search(word, 0),
+            search(word, BITS - 1)]
 
 
 def restart_cycles():
     rng = random.Random(2032)
     word = pattern(rng)
     searches = [search(word), search(word, BITS - 1), search(word), search(word, 0)]
-    return [write(word)] + searches * 7
+    # sixteen searches: a count up to the twelve-cycle limit, then four more that must stay correct
+    return [write(word)] + searches * 4
 
 
 BENCHES = {
