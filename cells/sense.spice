@@ -89,7 +89,7 @@ Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
 Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
 * G diode takes the amplifier current, so the loop has one slow pole at FOOT.
-Xgate_diode G G VSS VSS sg13_lv_nmos w=1.2u l=0.26u
+Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
 * 1 um reset clears G quickly when CLK falls, so X recovers in precharge
 Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=1u l=0.13u
 

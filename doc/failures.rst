@@ -322,10 +322,15 @@ Wider G diode
 
 The 19 uA step into FOOT overshot by 22.8 % at fs_hot and 21.6 % at ff_hot on
 the extracted sense with the 1/0.26 G diode (stability bench). A 1.2/0.26
-diode gives 18.0 % at fs_hot and 17.4 % at ff_hot, and the extracted far-end
-miss delay at ss_hot rises from 1.81 to 1.88 ns (miss_delay bench, one run
-each). It was kept: the loop's stability is a limit of its own, and the miss
-delay misses its limit with either diode.
+diode gave 18.0 % at fs_hot and 17.4 % at ff_hot, but in the whole sign-off
+run with it the extracted far-end miss delay at ss_hot rose from 1.81 to
+1.88 ns, the function errors at ss_hot from 22 to 73, and restart_low at
+sf_cold found a miss latched late in cycles 14 and 16, while the replica foot
+charged by the restart was still lifting the reference (restart_low 17 and
+restart_high 5 at sf_cold, against 0 and 3 with the 1/0.26 diode in the same
+benches). With the 1.5/0.26 diode above, this is the third diode that trades
+the overshoot against the slow corners. The 1/0.26 diode was kept, and
+loop_overshoot stands open.
 
 MARGIN ratio spread
 -------------------

@@ -46,7 +46,7 @@ set devices {
     {Xpair_main_ref       p     9.6  0.5  1 pair_main      pair_main    G               VTH          tail_main}
     {Xload_main_diode     n     8    0.5  4 -              loads        pair_main       pair_main    VSS}
     {Xload_main_out       n     8    0.5  4 -              loads        G               pair_main    VSS}
-    {Xgate_diode          n     1.2  0.26 1 -              main         G               G            VSS}
+    {Xgate_diode          n     1    0.26 1 -              main         G               G            VSS}
     {Xgate_reset          n     1    0.13 1 -              main         G               PRESET       VSS}
     {Xmirror_in           n     2    0.26 1 mirror_main    main         MI              G            VSS}
     {Xmirror_out          n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}

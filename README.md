@@ -52,6 +52,7 @@ so it falls as soon as the clock does.
 | mirror | 2/0.26 input and output, 1 um cascode | gain of one, small gate load on G |
 | replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
 | return mirror | 2/1 PMOS, five outputs | reference at ten full-match leakages |
+| bias floors | 0.8/2 PMOS from VHOLD | area for the MARGIN ratio's spread |
 | MISS gate | 2 um series PMOS, 1 um clock NMOS | early rise as X falls, quick fall in precharge |
 | sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
 
@@ -63,26 +64,28 @@ extracted from its drawn layout and the rest of the row on its schematic
 with the kit's `cparasitic` wire estimates. Mismatch rows use 30 fixed-seed
 samples. The row does its job at tt, ff_hot, fs_hot and sf_cold. At ss_hot
 MISS rises about 1.8 ns after the clock, too late for a latch at the falling
-edge, so misses are latched as matches there.
+edge, so misses are latched as matches there. The figures are those of the
+run on this design's commit, with the sense extracted.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 errors in 100 searches | function, tt | met |
-| function | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 22 at ss_hot | function, every corner | open |
-| miss_delay | ≤ 1.2 ns | 1.81 ns (1.32 ns with the schematic sense) | miss_delay, ss_hot | open |
-| noise_margin | ≤ 0.132 V | 0.075 V | noise_margin, ff_hot | met |
-| discrimination_branch | ≥ 2 (mean − 3σ) | 9.9 | discrimination, ss_hot | met |
-| discrimination_leak | ≥ 2 (mean − 3σ) | 4.5 | discrimination, ff_hot | met |
+| function | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 73 at ss_hot | function, every corner | open |
+| miss_delay | ≤ 1.2 ns | 1.88 ns (1.25 ns with the schematic sense) | miss_delay, ss_hot | open |
+| noise_margin | ≤ 0.132 V | 0.066 V | noise_margin, ff_hot | met |
+| discrimination_branch | ≥ 2 (mean − 3σ) | 9.4 | discrimination, ss_hot | met |
+| discrimination_leak | ≥ 2 (mean − 3σ) | 5.3 | discrimination, ff_hot | met |
 | power | ≤ 0.4 mW | 0.526 mW (search 0.264, sense 0.183, clock 0.079) | power, tt | open |
 | standby | ≤ 3 uA | 2.04 uA, sequencer not included | standby, ff_hot | met |
 | input_cases (own) | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 6 at ss_hot | inputs, every corner | open |
-| foot_at_miss (own) | ≤ 0.2 V | 0.15 to 0.19 V | headroom, tt, ss_hot, sf_cold | met |
+| foot_at_miss (own) | ≤ 0.2 V | 0.16 to 0.20 V | headroom, tt, ss_hot, sf_cold | met |
+| loop_speed (own) | ≤ 0.3 ns | 0.90 ns at ss_hot, 0.65 ns at sf_cold | headroom | open |
 | foot_rise (own) | ≤ 0.55 ns | 0.38 ns at tt, 0.69 ns at ss_hot, 0.56 ns at sf_cold | headroom | open |
-| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.117 at ff_hot, 0.072 at fs_hot, 0.032 at ss_hot | discrimination | open |
-| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.884 to 2.108 at tt, mean 2.00 | discrimination, every corner | open |
-| loop_overshoot (own) | ≤ 20 % | 11 to 23 %, highest at fs_hot | stability, every corner | open |
+| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.112 at ff_hot | discrimination | open |
+| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.958 to 2.032 at tt, the widest | discrimination, every corner | met |
+| loop_overshoot (own) | ≤ 20 % | 8 to 18 %, highest at fs_hot | stability, every corner | met |
 | loop_settled (own) | ≤ 2 % | 0.07 % | stability, every corner | met |
-| reference_clocked (own) | 0.75 to 1.25 | 0.41 to 1.83 | reference, every corner | open |
+| reference_clocked (own) | 0.75 to 1.25 | 0.45 to 1.83 | reference, every corner | open |
 | restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner but ss_hot; 29 (never correct) at ss_hot | restart benches | open |
 | model_agreement, sequencer rows | | not built | | open |
 
