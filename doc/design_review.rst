@@ -196,7 +196,8 @@ says otherwise.
      - serious
      - buffer the held gate, or a smaller replica tail
      - stability bench, steps of 30 nA, 1 uA and 19 uA at every corner;
-       loop_settled met, loop_overshoot open at 22.8 % at fs_hot
+       loop_settled met, loop_overshoot open at 22.8 % at fs_hot (wider G
+       diodes that meet it cost the slow corners, doc/failures.rst)
    * - R5
      - Below the threshold the main mirror passes nothing, so a miss is
        decided by a charge threshold on FOOT and MARGIN changes no outcome
@@ -215,10 +216,11 @@ says otherwise.
      - The margin_ratio rows need mean plus or minus three sigma within 1.9
        to 2.1, tighter than the PMOS matching allows
      - minor
-     - none taken: the band stays as written, and the rows stand open with
-       their figures
-     - discrimination bench; 1.884 to 2.108 at tt over 30 samples on the
-       extracted sense, open
+     - the two bias floors, which set most of the spread, were given four
+       times the area at the same ratio (0.8/2)
+     - discrimination bench over 30 samples on the extracted sense, judged
+       at tt (1.962 to 2.039) and run outside sign-off at the other four
+       corners (1.951 to 2.049 at the widest), met
    * - R8
      - The two amplifier tails add about 26 uW at tt
      - minor
@@ -307,7 +309,8 @@ gives what the design took.
      - serious
      - none yet: the tail burst at the clock edge lifts G faster than the
        small-signal figure, and the miss delay stands at its measured value
-     - miss_delay and headroom benches at ss_hot
+     - headroom bench, loop_speed row at ss_hot and sf_cold (0.89 ns at
+       ss_hot on the extracted sense, open); miss_delay bench
 
 Checked and found sound in that review: the MARGIN ratio (2.00 at ff_hot and
 ss_hot), the floor's share at ff_hot (26 %, so the replica part is 74 %), the
@@ -404,3 +407,27 @@ has climbed about 0.45 V from VSS, and that climb takes 0.6 ns of the 1.4 ns
 after the release. A G preset near the mirror threshold would remove most of
 it, but its bias would run through precharge and a clock stop, so it is not
 taken while standby is at 2 of its 3 uA.
+
+Loop speed and restart readings
+-------------------------------
+
+The headroom bench reads the loop speed with one 1/0.26 finger of the mirror
+output placed on G beside the sense, its drain held at half supply, so it
+carries half the mirror output. The branch current is held from the second
+cycle's far-end miss and the speed is read in a repeat of that miss in the
+sixth cycle. At ss_hot on the extracted sense, SL39 reached 80 % 0.36 ns after
+the clock, PRESET fell at 0.45 ns, G passed 0.44 V at 1.2 ns, and the mirror
+output reached 80 % of the 24 uA branch at 1.25 ns, so 0.89 ns after the
+search line. X crossed half supply at 1.61 ns and MISS at 1.82 ns. The
+observer's 4 fF on G makes these times a little long.
+
+With the 1.2/0.26 G diode, restart_low at sf_cold latched the misses of
+cycles 14 and 16 as matches. The waveforms of that run showed the replica
+foot, charged to 0.5 V by the restart, still discharging through the replica
+in those cycles (0.08 V at cycle 14), with RG at 0.45 V and the return-mirror
+gate down at 0.45 V, so the reference was several times its settled value
+while the slower mirror lifted X late. The same bench with the 1/0.26 diode
+gives every result correct at sf_cold. The count at the cold corner is thus
+not always below the hot corners' count, as the plan assumed, once the miss
+is slow.
+

@@ -64,29 +64,29 @@ extracted from its drawn layout and the rest of the row on its schematic
 with the kit's `cparasitic` wire estimates. Mismatch rows use 30 fixed-seed
 samples. The row does its job at tt, ff_hot, fs_hot and sf_cold. At ss_hot
 MISS rises about 1.8 ns after the clock, too late for a latch at the falling
-edge, so misses are latched as matches there. The figures are those of the
-run on this design's commit, with the sense extracted.
+edge, so misses are latched as matches there. signoff's own table labels
+every row "on the schematic", also those it simulates with the extracted sense.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | function_typical | 0 errors | 0 errors in 100 searches | function, tt | met |
-| function | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 73 at ss_hot | function, every corner | open |
-| miss_delay | ≤ 1.2 ns | 1.88 ns (1.25 ns with the schematic sense) | miss_delay, ss_hot | open |
-| noise_margin | ≤ 0.132 V | 0.066 V | noise_margin, ff_hot | met |
-| discrimination_branch | ≥ 2 (mean − 3σ) | 9.4 | discrimination, ss_hot | met |
-| discrimination_leak | ≥ 2 (mean − 3σ) | 5.3 | discrimination, ff_hot | met |
+| function | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 22 at ss_hot | function, every corner | open |
+| miss_delay | ≤ 1.2 ns | 1.81 ns (1.20 ns with the schematic sense) | miss_delay, ss_hot | open |
+| noise_margin | ≤ 0.132 V | 0.079 V | noise_margin, ff_hot | met |
+| discrimination_branch | ≥ 2 (mean − 3σ) | 9.8 | discrimination, ss_hot | met |
+| discrimination_leak | ≥ 2 (mean − 3σ) | 4.4 | discrimination, ff_hot | met |
 | power | ≤ 0.4 mW | 0.526 mW (search 0.264, sense 0.183, clock 0.079) | power, tt | open |
 | standby | ≤ 3 uA | 2.04 uA, sequencer not included | standby, ff_hot | met |
 | input_cases (own) | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 6 at ss_hot | inputs, every corner | open |
-| foot_at_miss (own) | ≤ 0.2 V | 0.16 to 0.20 V | headroom, tt, ss_hot, sf_cold | met |
-| loop_speed (own) | ≤ 0.3 ns | 0.90 ns at ss_hot, 0.65 ns at sf_cold | headroom | open |
+| foot_at_miss (own) | ≤ 0.2 V | 0.15 to 0.19 V | headroom, tt, ss_hot, sf_cold | met |
+| loop_speed (own) | ≤ 0.3 ns | 0.89 ns at ss_hot, 0.64 ns at sf_cold | headroom | open |
 | foot_rise (own) | ≤ 0.55 ns | 0.38 ns at tt, 0.69 ns at ss_hot, 0.56 ns at sf_cold | headroom | open |
-| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.112 at ff_hot | discrimination | open |
-| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.958 to 2.032 at tt, the widest | discrimination, every corner | met |
-| loop_overshoot (own) | ≤ 20 % | 8 to 18 %, highest at fs_hot | stability, every corner | met |
+| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.119 at ff_hot | discrimination | open |
+| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.962 to 2.039 at tt; 1.951 to 2.049 at the other corners, run outside sign-off | discrimination, tt | met |
+| loop_overshoot (own) | ≤ 20 % | 11 to 23 %, highest at fs_hot | stability, every corner | open |
 | loop_settled (own) | ≤ 2 % | 0.07 % | stability, every corner | met |
-| reference_clocked (own) | 0.75 to 1.25 | 0.45 to 1.83 | reference, every corner | open |
-| restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner but ss_hot; 29 (never correct) at ss_hot | restart benches | open |
+| reference_clocked (own) | 0.75 to 1.25 | 0.28 to 1.81 | reference, every corner | open |
+| restart_low, restart_high (own) | ≤ 12 cycles | 17 (never correct in the 17 cycles) at ss_hot; restart_high 3 at sf_cold; 0 elsewhere | restart benches | open |
 | model_agreement, sequencer rows | | not built | | open |
 
 Each open row stands in `signoff/pending` with its figure and the analysis,
@@ -104,16 +104,16 @@ centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
 directly above their NMOS, and the trunks of the delay chain and of G, X, MI,
 PRESET and MISS are placed first, next to their rows. The cell is
-41.3 × 114.2 um (4,711 um² of drawn area by the LVS report).
+41.2 × 114.1 um (4,711 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
 the kit's deck, LVS against cells/sense.spice (237 devices), and the
 discrimination bench on the extracted netlist with its own rows. It ends
-SIGNOFF PASS, with a branch ratio of 9.9 at ss_hot and a leakage ratio of
-4.5 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
-ratio of 2.005 at the nominal point. The extracted wire capacitance on the nets that set the
+SIGNOFF PASS, with a branch ratio of 9.8 at ss_hot and a leakage ratio of
+4.4 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
+ratio of 2.000 to 2.006 at the nominal point. The extracted wire capacitance on the nets that set the
 speed is listed below (extracted netlist of that run).
 
 | Net | Wire (fF) | Net | Wire (fF) |
@@ -143,16 +143,16 @@ LU.b violation.
 
 `make crossings` runs the headroom and inputs benches once at the crossings
 that the CI corners do not cover, with the extracted sense. It was run once
-on this design.
+on this design (the commit that the CI run below tested).
 
 | Crossing | MOS, supply, temperature, passives | Miss delay | FOOT at MISS | Input errors |
 |---|---|---|---|---|
-| slow_cold | ss, 1.08 V, -20 C, wcs | 1.76 ns | 0.151 V | 1 |
-| fast_hot_low | ff, 1.08 V, 110 C, bcs | 0.97 ns | 0.177 V | 0 |
-| typical_cold | tt, 1.2 V, -20 C | 0.98 ns | 0.182 V | 0 |
-| typical_hot | tt, 1.2 V, 110 C | 1.02 ns | 0.201 V | 0 |
-| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.65 ns | 0.221 V | 0 |
-| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.77 ns | 0.172 V | 1 |
+| slow_cold | ss, 1.08 V, -20 C, wcs | 1.79 ns | 0.152 V | 1 |
+| fast_hot_low | ff, 1.08 V, 110 C, bcs | 1.00 ns | 0.179 V | 0 |
+| typical_cold | tt, 1.2 V, -20 C | 0.99 ns | 0.184 V | 0 |
+| typical_hot | tt, 1.2 V, 110 C | 1.04 ns | 0.203 V | 0 |
+| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.67 ns | 0.225 V | 0 |
+| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.80 ns | 0.173 V | 1 |
 
 At slow_cold and slow_bcs_passives the miss with MARGIN high is latched
 late, as at ss_hot. At typical_hot and fast_wcs_passives FOOT stands above
@@ -224,19 +224,21 @@ with eight ngspice runs sharing eight cores. These are single observations.
 
 | Bench | Simulated time | Wall time |
 |---|---|---|
-| function | 410 ns | 17 to 20 min |
-| margin | 330 ns | 13 min (ss_hot) |
-| power | 166 ns | 8 min (tt) |
-| restart_low, restart_high | 118 ns | 5 to 7 min |
+| function | 410 ns | 20 to 23 min |
+| margin | 330 ns | 15 min (ss_hot) |
+| power | 166 ns | 9 min (tt) |
+| restart_low, restart_high | 70 ns | 3 to 4 min |
 | inputs | 70 ns | 3 to 4 min |
-| noise_margin | 86 ns | 3 min (ff_hot) |
-| miss_delay | 22 ns | 1.1 min (ss_hot) |
-| headroom | 22 ns | 1.1 to 1.4 min |
-| standby | 40 ns | under 1 min (ff_hot) |
+| noise_margin | 86 ns | 5 min (ff_hot) |
+| miss_delay | 22 ns | 1.7 min (ss_hot) |
+| headroom | 26 ns | 1.4 to 1.6 min |
+| standby | 40 ns | 1 min (ff_hot) |
 | reference | clocked and DC | under 1 min |
 | stability | 445 ns of current steps | under 1 min |
 | discrimination | DC, 30 samples a corner | under 4 s a sample |
 
-The whole `.ci/run` on a clean clone took 30.4 minutes and ended green,
-just above the aim of 30 minutes, and `signoff run signoff/mudtagmatch.toml`
-takes almost all of it.
+The times are from the deck's writing to the end of its log in the CI run
+below, so a run that waited for a free core counts its wait too. The whole
+`.ci/run` on a clean clone of this design took 29.3 minutes and ended green
+(SIGNOFF OPEN for mudtagmatch, SIGNOFF PASS for the sense), under the aim of
+30 minutes, and `signoff run signoff/mudtagmatch.toml` takes almost all of it.
