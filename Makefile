@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/mudtagmatch.toml
 
 GENERATED := cells/tag_row.spice cells/mudtagmatch.spice bench/dut.spice \
-	bench/dut_probe.spice bench/mudtagmatch_probe.spice
+	bench/dut_probe.spice bench/mudtagmatch_probe.spice bench/dut_self_test.spice
 
 .PHONY: all netlists stimulus typical test pytest signoff crossings clean rules
 
@@ -25,7 +25,7 @@ typical: netlists stimulus layout
 	$(SIGNOFF) sim $(CONFIG) inputs --corner tt
 	$(SIGNOFF) sim $(CONFIG) miss_delay --corner tt
 
-test: netlists stimulus layout rules pytest signoff
+test: netlists stimulus layout rules sequencer-spice pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -v tests
@@ -59,5 +59,46 @@ crossings: netlists stimulus layout
 		$(SIGNOFF) sim bench/crossings.toml inputs --corner $$corner --out build/crossings/inputs_$$corner || exit 1; \
 	done
 
+# plot the model's miss delay against position over its seeds, from the last signoff run at MODEL_CORNER
+MODEL_CORNER ?= ss_hot
+.PHONY: model-plot
+model-plot:
+	$(PYTHON) -m model.plot build/signoff/mudtagmatch/spec/model/$(MODEL_CORNER)/model_delay.csv \
+		build/model_delay_$(MODEL_CORNER).png --title "model miss delay at $(MODEL_CORNER)"
+
 clean:
 	rm -rf build
+
+# self-test sequencer: the Icarus testbench, and the stock OpenROAD flow with
+# the routed netlist and its SPICE subcircuit in build/sequencer
+SEQUENCER := build/sequencer/mudtagmatch_sequencer
+SEQUENCER_FLOW := rtl/mudtagmatch_sequencer.sv flow/config.mk flow/constraint.sdc \
+	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/final_timing.tcl flow/run.py
+
+.PHONY: sequencer-bench sequencer-flow sequencer-spice
+
+
+sequencer-bench:
+	$(PYTHON) tests/sequencer/run.py
+
+sequencer-flow:
+	$(PYTHON) flow/run.py --out build/sequencer
+
+$(SEQUENCER).v: $(SEQUENCER_FLOW)
+	$(PYTHON) flow/run.py --out build/sequencer
+
+$(SEQUENCER).spice: $(SEQUENCER).v tools/netlist_to_spice.py
+	$(PYTHON) tools/netlist_to_spice.py $< -o $@ --instance build/sequencer/sequencer_instance.spice
+
+sequencer-spice: $(SEQUENCER).spice
+
+# datasheet plots from a sign-off run; the waveforms come from a copy of its
+# miss_delay deck at ss_hot, run without -b so that wrdata finds the vectors
+DATASHEET_RUN ?= build/signoff/mudtagmatch
+DATASHEET_WAVES := build/datasheet/miss_delay_ss_hot
+.PHONY: datasheet
+datasheet:
+	$(PYTHON) tools/miss_delay_waves.py $(DATASHEET_RUN) $(DATASHEET_WAVES)
+	cd $(DATASHEET_WAVES) && ngspice miss_delay_waves.sp </dev/null >ngspice.log 2>&1
+	test -s $(DATASHEET_WAVES)/miss_delay_waves.txt
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_RUN) --waves $(DATASHEET_WAVES)/miss_delay_waves.txt

@@ -4,6 +4,8 @@
 .include bench/mudtagmatch_probe.spice
 .include bench/neighbour_rows.spice
 .include bench/dut_probe.spice
+.include build/sequencer/mudtagmatch_sequencer.spice
+.include build/sequencer/sequencer_instance.spice
 .include tests/cases/power_stimulus.spice
 
 * one supply for each block
@@ -14,6 +16,10 @@ Vrow VDD_ROW 0 {vdd}
 Vsense VDD_SENSE 0 {vdd}
 Vss VSS 0 0
 Rtest TEST VSS 1k
+
+* routed sequencer, idle with TEST low, on a supply of its own
+Vsequencer VPWR 0 {vdd}
+Xpass_load PASS VSS cparasitic c=5f
 
 * bench clock, 50 ps edges through 50 ohm
 * CLK is high at the operating point, so the held reference starts at its
@@ -31,10 +37,12 @@ Xlatch latched MISS CLK VDD_LATCH VSS sg13g2_dlhq_1
 .meas tran write_avg avg i(Vwrite) from=6n to=166n
 .meas tran row_avg avg i(Vrow) from=6n to=166n
 .meas tran sense_avg avg i(Vsense) from=6n to=166n
+.meas tran sequencer_avg avg i(Vsequencer) from=6n to=166n
 .meas tran clock_mw param='-clock_avg*vdd*1e3'
 .meas tran search_mw param='-search_avg*vdd*1e3'
 .meas tran write_mw param='-write_avg*vdd*1e3'
 .meas tran row_mw param='-row_avg*vdd*1e3'
 .meas tran sense_mw param='-sense_avg*vdd*1e3'
-.meas tran power_mw param='clock_mw+search_mw+write_mw+row_mw+sense_mw'
+.meas tran sequencer_mw param='-sequencer_avg*vdd*1e3'
+.meas tran power_mw param='clock_mw+search_mw+write_mw+row_mw+sense_mw+sequencer_mw'
 .end

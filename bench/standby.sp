@@ -4,6 +4,9 @@
 .include cells/mudtagmatch.spice
 .include bench/neighbour_rows.spice
 .include bench/dut.spice
+.include build/sequencer/mudtagmatch_sequencer.spice
+.include build/sequencer/sequencer_instance.spice
+.include build/sequencer/mudtagmatch_sequencer.spice
 .include tests/cases/standby_stimulus.spice
 
 * supply, test select and a clock stopped in precharge
@@ -16,6 +19,9 @@ Vclk clk_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 Rclk clk_src CLK 50
 Xmiss_wire MISS VSS cparasitic c=5f
 Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
+
+* routed sequencer, held in reset by TEST low
+Xpass_load PASS VSS cparasitic c=5f
 
 * take the mean over the 20 ns from 20 ns after the stop
 .tran 50p 41n

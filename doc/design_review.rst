@@ -26,8 +26,10 @@ of the plan, and the last table from the review of the revised sense.
      - SEQ_* and TAG change only from 0.3 ns after CLK falls to 0.3 ns before
        it rises; the sequencer launches on the falling edge
      - inputs bench (input_cases row: TAG changed 0.3 ns after the fall and
-       0.3 ns before the rise); the sequencer flow constraints and the
-       TEST-mode run are pending with the sequencer
+       0.3 ns before the rise); the sequencer flow's output constraints
+       (SEQ_* valid from 0.3 ns after the fall to 0.3 ns before the rise,
+       sequencer_setup_slack and sequencer_hold_slack rows); the self_test
+       bench, the routed sequencer driving the row on transistors
    * - 2
      - Far-end miss at ss_hot: charging the 100 fF foot line from VSS to the
        mirror's operating point takes 0.4 to 0.75 ns
@@ -64,8 +66,12 @@ of the plan, and the last table from the review of the revised sense.
    * - 6
      - Idle sequencer in power and standby
      - blocking
-     - sequencer clock gated by TEST; about 60 cells
-     - pending with the sequencer; the standby bench holds the row without it
+     - sequencer clock gated by TEST through the kit's clock gate; the routed
+       sequencer has 238 cells, 122 of them output drivers that its ports
+       force
+     - standby and power benches with the routed sequencer on the kit's cell
+       SPICE, held in reset; standby stands open at 6.47 uA at ff_hot, of
+       which the sequencer takes 4.4 uA
    * - 7
      - discrimination_leak at ff_hot with short mirror devices: mean less
        three sigma 0.9 to 1.8
@@ -95,7 +101,7 @@ of the plan, and the last table from the review of the revised sense.
      - model_agreement at four corners without a transistor delay
      - minor
      - the model command simulates the extracted far-end delay itself
-     - pending with the model
+     - model bench at every corner (model_agreement row)
    * - 12
      - Clock stopped in precharge, then TEST raised: the held reference has
        drifted and the self-test decides PASS on an unsettled reference
@@ -103,8 +109,9 @@ of the plan, and the last table from the review of the revised sense.
      - the sequencer must wait the stated number of cycles before its first
        search; a bench must restart the row from held nodes at either rail
        and count the cycles to correct results
-     - restart_low and restart_high benches at every corner; the sequencer's
-       wait is pending with the sequencer
+     - restart_low and restart_high benches at every corner; the sequencer
+       waits 12 cycles (the restart limit) before its first write, and the
+       self_test bench runs it on transistors
    * - 13
      - A MARGIN switch stuck off leaves the reference unchanged, and the
        margin bench reads 0 all the same
@@ -138,7 +145,8 @@ of the plan, and the last table from the review of the revised sense.
      - serious
      - restart benches start from the held gates at either rail and from a
        charged replica foot
-     - restart_low and restart_high rows at every corner
+     - restart_low and restart_high rows at every corner; self_test bench
+       at every corner
    * - 18
      - Lumping the neighbour rows alone does not reach the 30 minute aim, and
        reltol 1e-3 would undo the cure for 'timestep too small'

@@ -95,11 +95,29 @@ def bench_dut(probe=False):
     return "\n".join(lines)
 
 
+def bench_self_test():
+    """The row with its SEQ_* inputs left to the routed sequencer."""
+    pins = (f"CLK WE TEST MARGIN SEQ_WE {bus('TAG')} {bus('TAGB')} {bus('WDATA')} "
+            f"{bus('SEQ_SL')} {bus('SEQ_SLB')} {bus('SEQ_WDATA')} "
+            f"{bus('SL')} {bus('SLB')} {bus('BL')} {bus('BLB')} MISS VPWR VSS")
+    lines = [HEADER, "* row under test in its bank, its SEQ_* inputs free for the sequencer", "",
+             f"Xdut {pins} mudtagmatch", "", "* seven neighbouring rows on every column"]
+    for bit in range(BITS):
+        lines.append(f"Xbank{bit} SL{bit} SLB{bit} BL{bit} BLB{bit} VSS neighbour_rows")
+    lines += ["", "* idle pins", "Rwe WE VSS 1k", "Rmargin MARGIN VSS 1k"]
+    for bit in range(BITS):
+        for net in ("TAG", "TAGB", "WDATA"):
+            lines.append(f"R{net.lower()}{bit} {net}{bit} VSS 1k")
+    lines.append("")
+    return "\n".join(lines)
+
+
 def main():
     (ROOT / "bench" / "dut.spice").write_text(bench_dut())
     (ROOT / "bench" / "dut_probe.spice").write_text(bench_dut(probe=True))
     (ROOT / "bench" / "mudtagmatch_probe.spice").write_text(top(probe=True))
-    print("wrote bench/dut.spice, bench/dut_probe.spice, bench/mudtagmatch_probe.spice")
+    (ROOT / "bench" / "dut_self_test.spice").write_text(bench_self_test())
+    print("wrote bench/dut.spice, bench/dut_probe.spice, bench/mudtagmatch_probe.spice, bench/dut_self_test.spice")
     for name, text in (("tag_row", tag_row()), ("mudtagmatch", top())):
         path = ROOT / "cells" / f"{name}.spice"
         path.write_text(text)

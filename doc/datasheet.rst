@@ -1,0 +1,372 @@
+mudtagmatch datasheet
+=====================
+
+mudtagmatch is one 40-bit row of a content-addressable tag array for the L1
+tag of a 64-bit application processor, built on IHP SG13G2 from sg13_lv
+devices. You write a 40-bit tag into the row, and every later search raises
+MISS when a searched bit differs from the stored one.
+
+Each 10T cell keeps its bit in 6T storage and adds two compare branches of two
+series NMOS from the match line (ML) to a shared foot line (FOOT). The match
+line has no keeper. During evaluation the sense amplifier regulates FOOT a few
+tens of millivolts above VSS and mirrors its current into the comparison node
+X, where it is compared with a reference copied from a bank of 80 off compare
+branches. One conducting branch is therefore told from the leakage of a full
+match by current, not by a voltage threshold on the match line. MARGIN doubles
+the reference as a production screen, and a self-test sequencer drives the row
+while TEST is high and reports PASS.
+
+The row is a hard block of transistors. The sense amplifier is drawn in Magic
+and is simulated as extracted from its layout, and the other blocks are
+simulated from their schematics with the PDK's wire estimates.
+
+Block diagram
+-------------
+
+::
+
+   CLK, WE, SEQ_WE, TEST ──► clock_driver ──► clk_row, clkb_row, WL, wen_row, test_row
+
+   TAG, TAGB ──┐
+   SEQ_SL/SLB ─┴─► search_driver x40 ──► SL, SLB ──┬──► tag_cell x40 ──► ML ──────┐
+                                                   └──► other rows of the bank    │
+   WDATA ──────┐                                                                  ▼
+   SEQ_WDATA ──┴─► write_driver x40 ──► BL, BLB ──► tag_cell x40 ──► FOOT ──► sense ──► MISS
+   MARGIN ─────────────────────────────────────────────────────────────────► sense
+
+   TEST, CLK, MISS ──► mudtagmatch_sequencer ──► SEQ_WE, SEQ_SL, SEQ_SLB, SEQ_WDATA, PASS
+
+The drawn sense amplifier is shown below (41.3 × 114.2 um). Its mirror,
+amplifier pairs and return-mirror outputs are placed in common centroid with
+dummies, and a substrate tie ring closes the cell.
+
+.. image:: sense_layout.png
+   :width: 30%
+
+Pins
+----
+
+The SPICE top is the subcircuit ``mudtagmatch``. PASS belongs to the
+sequencer, ``mudtagmatch_sequencer``, which takes CLK, TEST and MISS and
+drives the SEQ_* pins of the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Pin
+     - Direction
+     - Function
+   * - VPWR
+     - supply
+     - Supply. It is named VPWR because ngspice replaces a subcircuit node
+       called vdd by a parameter of that name.
+   * - VSS
+     - supply
+     - Ground and substrate.
+   * - CLK
+     - input
+     - Clock. High evaluates a search or a write, low precharges.
+   * - TAG0 to TAG39
+     - input
+     - Search tag.
+   * - TAGB0 to TAGB39
+     - input
+     - Complement of the search tag.
+   * - WDATA0 to WDATA39
+     - input
+     - Word to write.
+   * - WE
+     - input
+     - Write enable. The word is written while CLK and WE are high.
+   * - MARGIN
+     - input
+     - High doubles the reference current.
+   * - TEST
+     - input
+     - High hands the search and write lines to the SEQ_* pins.
+   * - SEQ_SL0 to SEQ_SL39, SEQ_SLB0 to SEQ_SLB39
+     - input
+     - Search tag and complement from the sequencer, used while TEST is high.
+   * - SEQ_WDATA0 to SEQ_WDATA39, SEQ_WE
+     - input
+     - Write port from the sequencer, used while TEST is high. Tie every
+       SEQ_* pin low if you leave the sequencer out.
+   * - SL0 to SL39, SLB0 to SLB39
+     - output
+     - Search lines for the other rows of the bank. They are low while CLK
+       is low.
+   * - BL0 to BL39, BLB0 to BLB39
+     - output
+     - Bit lines for the other rows of the bank.
+   * - MISS
+     - output
+     - High in the evaluation when a searched bit differs, low while CLK is
+       low. It is meant for a latch that samples at the falling edge of CLK.
+   * - PASS (sequencer)
+     - output
+     - High once a complete self-test found all six results right, until TEST
+       falls.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - Supply (VPWR)
+     - 1.08 to 1.32 V, 1.2 V typical
+   * - Temperature
+     - -20 to 110 C
+   * - Clock
+     - 250 MHz bench clock with 50 ps edges through 50 ohm, high for half
+       the period
+   * - Other inputs
+     - driven through 1 kohm with 50 ps edges in the testbenches
+   * - Load on MISS
+     - the bench latch (sg13g2_dlhq_1 with its gate on CLK) and 5 fF of wire
+   * - Load on SL, SLB, BL and BLB
+     - seven neighbouring rows, lumped as one device of seven times the width
+       and 5.6 fF of wire on each line
+
+Every figure of this datasheet is taken at one of the corners below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 22
+
+   * - Corner
+     - MOS
+     - Supply (V)
+     - Temperature (C)
+     - Resistors, capacitors
+   * - tt
+     - typical
+     - 1.2
+     - 27
+     - typical
+   * - ss_hot
+     - slow
+     - 1.08
+     - 110
+     - worst case
+   * - ff_hot
+     - fast
+     - 1.32
+     - 110
+     - best case
+   * - sf_cold
+     - slow NMOS, fast PMOS
+     - 1.08
+     - -20
+     - worst case
+   * - fs_hot
+     - fast NMOS, slow PMOS
+     - 1.32
+     - 110
+     - best case
+
+Operation
+---------
+
+While CLK is low the row precharges. ML is pulled to VPWR, X is held high,
+FOOT and the mirror nodes are held at VSS, the search lines are low and MISS
+is low. You set up the next operation in this phase. TAG, TAGB, WDATA and WE
+may change from 0.3 ns after CLK falls and must be settled 0.3 ns before it
+rises. MARGIN must change only while CLK is low.
+
+When CLK rises the row evaluates. In a search (WE low) the search drivers
+raise SL or SLB on every bit, and a bit that differs from its stored value
+opens one compare branch. The sense releases FOOT about 0.3 ns after the
+clock edge at ss_hot, and if a branch conducts, X falls and MISS rises. MISS must be
+high before CLK falls, because the latch that reads it samples at the falling
+edge. MISS falls with CLK, since it is the NOR of X and the inverted clock.
+In a write (WE high) the word on WDATA is written into the cells while CLK is
+high, and no search takes place.
+
+::
+
+   time after CLK rises          0                             2.0                           4.0
+   (ns)                                            miss delay      2.3                   3.7
+                                 |                 |           |   |                     |   |
+   CLK                     ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾
+   TAG, TAGB, WDATA, WE    xx=======================================xxxxxxxxxxxxxxxxxxxxx==========
+   MARGIN                  xxxxxx==============================xxxxxxxxxxxxxxxxxxxxxxxxxxxxxx======
+   SL or SLB               __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________/‾
+   write, WE high                |------- cells written -------|
+   MISS, a bit differs     ________________________/‾‾‾‾‾‾‾‾‾‾‾‾\__________________________________
+   MISS, full match        ________________________________________________________________________
+   bench latch                                                 ^ samples MISS
+
+In the diagram ``=`` marks an input that must be held and ``x`` one that may
+change. The miss delay, from CLK rising through 50 % to MISS rising through
+50 %, and its limit are given in the electrical characteristics below.
+
+Inputs outside these rules behave as follows. The inputs testbench runs each
+case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Behaviour
+   * - TAG and TAGB both high on a bit
+     - that bit forces a miss
+   * - TAG and TAGB both low on a bit
+     - that bit is masked and never misses
+   * - MARGIN changing while CLK is high
+     - MISS of that cycle is undefined, and later cycles are correct
+   * - WE changing while CLK is high
+     - the stored word is undefined until it is written again
+
+Self-test
+---------
+
+While TEST is high the row takes its search and write lines from the
+sequencer, whose clock is gated by TEST through the PDK's integrated clock
+gate. Every SEQ_* output is launched on the falling edge of the clock, so it
+changes while the search gating holds the lines low. The sequencer samples
+MISS in a latch that is transparent while the clock is high, the same point
+as the bench latch, and reads it at the next rising edge. Cycles are counted
+by rising edges of the gated clock after TEST rises, and the pattern P is
+``AA_AAAA_AAAA`` (hexadecimal), so the searches of P and its complement use
+both branches of each end cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Cycle
+     - Operation
+     - Expected MISS
+   * - 1 to 12
+     - none, while the held reference settles
+     - not read
+   * - 13
+     - write P
+     - not read
+   * - 14
+     - search P
+     - low
+   * - 15
+     - search P with bit 0 inverted
+     - high
+   * - 16
+     - search P with bit 39 inverted
+     - high
+   * - 17
+     - write the complement of P
+     - not read
+   * - 18
+     - search the complement
+     - low
+   * - 19
+     - search the complement with bit 0 inverted
+     - high
+   * - 20
+     - search the complement with bit 39 inverted
+     - high
+
+PASS rises at the falling edge of cycle 21 if all six results were right, and
+stays high until TEST falls. If any result is wrong, PASS stays low. To run
+the self-test again, you take TEST low and raise it again.
+
+Restart count
+~~~~~~~~~~~~~
+
+The sense holds its replica gate and tail bias on MIM capacitors through
+precharge. After power-up or a long clock stop these held nodes can sit
+anywhere between the rails, and the first results are wrong until they have
+settled. The sequencer therefore waits 12 cycles, the count that the restart
+rows allow, before its first write. In normal use, give the row at least the
+same 12 cycles of running clock after a clock stop before you rely on MISS.
+
+The restart testbenches start the row from the held nodes at either rail
+(and from a charged replica foot) and count the cycles until every later
+result is correct. Their figures are in the restart rows below. The 12-cycle
+wait covers the restart at tt, ff_hot, fs_hot and sf_cold (0 and 3
+cycles). At ss_hot every miss is latched as a match by the testbench's latch
+at the falling edge, so no restart count could be read there. The
+self_test testbench runs the whole self-test on transistors, with the routed
+sequencer on the PDK's cell SPICE driving the row: PASS rose at the end and
+never before at tt, ss_hot and ff_hot (signoff sim, one run each). Note that the
+sequencer's own MISS latch closes later than the testbench latch, so the
+self-test passes at ss_hot where the function testbench counts late misses.
+
+Electrical characteristics
+--------------------------
+
+"Extracted" means the sense amplifier extracted from its drawn layout
+(capacitance only) in a row whose other blocks are schematics with the PDK's
+``cparasitic`` wire estimates. Mismatch rows use 30 fixed-seed samples.
+
+Rows marked "sign-off run 9116024" come from one
+``signoff run signoff/mudtagmatch.toml`` on a clean clone of that commit,
+the sense as it stands. Rows marked "signoff sim" come from
+``signoff sim signoff/mudtagmatch.toml BENCH --corner CORNER``, one testbench
+at one corner, on the later commit that adds the sequencer and the model.
+Where a figure is unmet, the row says so with its figure.
+
+.. csv-table::
+   :header: Parameter, Limit, Figure, Corner, Netlist, Run, Status
+   :widths: 24, 10, 20, 10, 9, 15, 12
+
+   "Miss delay, CLK to MISS at 50 %, one far-end branch, after a write that flips every bit", ≤ 1.2 ns (stretch ≤ 0.8 ns), 1.814 ns, ss_hot, extracted, "sign-off run 9116024, miss_delay bench", unmet
+   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 22 at ss_hot", every corner, extracted, "sign-off run 9116024, function bench", unmet at ss_hot
+   "Wrong results with inputs at and outside their rules", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 6 at ss_hot", every corner, extracted, "sign-off run 9116024, inputs bench", unmet at ss_hot
+   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 80, ss_hot, extracted, "sign-off run 9116024, margin bench", unmet (stretch)
+   "Highest MISS in a full match with one low search line at 0.24 V DC", ≤ 0.132 V, 0.079 V, ff_hot, extracted, "sign-off run 9116024, noise_margin bench", met
+   "Branch current over reference, mean less 3 sigma", ≥ 2, 9.83, ss_hot, extracted, "sign-off run 9116024, discrimination bench", met
+   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 4.40, ff_hot, extracted, "sign-off run 9116024, discrimination bench", met
+   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, 0.119 at ff_hot, "ff_hot, fs_hot, ss_hot", extracted, "sign-off run 9116024, discrimination bench", unmet at ff_hot
+   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.962 to 2.039, tt, extracted, "sign-off run 9116024, discrimination bench", met
+   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.526 mW (search drivers 0.264, sense 0.183, clock 0.079), sequencer not in that run", tt, extracted, "sign-off run 9116024, power bench", unmet
+   "Standby current, clock stopped in precharge", ≤ 3 uA, "2.04 uA for the row, 6.47 uA with the routed sequencer in reset", ff_hot, "extracted, sequencer on the kit's cell SPICE", "sign-off run 9116024 (row), signoff sim of the standby bench (with the sequencer)", unmet with the sequencer
+   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.151 to 0.194 V, highest at tt", "tt, ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", met
+   "Far search line at 80 % to 80 % of the branch current in the mirror", ≤ 0.3 ns, "0.893 ns at ss_hot, 0.643 ns at sf_cold", "ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", unmet
+   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.384 ns at tt, 0.694 ns at ss_hot, 0.561 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", unmet at ss_hot and sf_cold
+   "Overshoot of the mirrored current after steps into FOOT", ≤ 20 %, "11.2 to 22.8 %, highest at fs_hot", every corner, extracted, "sign-off run 9116024, stability bench", unmet at ff_hot and fs_hot
+   "Drift of the mirrored current at the end of each step", ≤ 2 %, "0.071 % at fs_hot, the highest", every corner, extracted, "sign-off run 9116024, stability bench", met
+   "Reference in a 250 MHz evaluation over the reference with CLK held high", 0.75 to 1.25, "0.281 at ff_hot to 1.813 at tt", every corner, extracted, "sign-off run 9116024, reference bench", unmet
+   "Cycles to correct results after a restart from the low held state", ≤ 12, "0 at every corner but ss_hot, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "sign-off run 9116024, restart_low bench", unmet at ss_hot
+   "Cycles to correct results after a restart from the high held state", ≤ 12, "0 at tt, ff_hot and fs_hot, 3 at sf_cold, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "sign-off run 9116024, restart_high bench", unmet at ss_hot
+   "Model far-end miss delay against the extracted transistors", ≤ 15 %, "5.4 % at ss_hot (model 1.717 ns, transistors 1.814 ns)", ss_hot, "model and extracted", "signoff sim, model bench", met there
+   "Self-test on transistors: PASS at the end, as a share of VDD", ≥ 0.9, "1.0 at tt, ss_hot and ff_hot", "tt, ss_hot, ff_hot", "extracted, sequencer on the kit's cell SPICE", "signoff sim, self_test bench", met there
+   "Sequencer bench failures and unknowns after reset", "0, 0", "0, 0", none, logic, "Icarus bench, run on its own", met
+   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "flow script, run on its own", met
+
+Plots
+-----
+
+tools/plot_datasheet.py draws these plots from a sign-off run folder, and
+``make datasheet`` reruns the far-end miss first to write its waveforms. Each
+plot names the run and the testbench that it comes from in its bottom line.
+The script needs matplotlib, and it exits with an error when an input is
+missing or cannot be read.
+
+.. figure:: datasheet_miss_waves.png
+   :width: 80%
+
+   The far-end miss at ss_hot, from a copy of the miss_delay testbench of the
+   sign-off run that writes CLK, MISS, X, FOOT and the mirror gate G. The
+   dashed line is the specification's miss delay.
+
+.. figure:: datasheet_discrimination.png
+   :width: 80%
+
+   Both discrimination ratios over the 30 samples of every corner that the
+   discrimination testbench ran. The blue samples are at the corner where
+   each ratio is held, and each bar is the mean less three sigma.
+
+.. figure:: datasheet_power.png
+   :width: 65%
+
+   Power by block at tt from the power testbench. The write drivers and the
+   cells themselves draw almost nothing from their own supplies.
+
+The model's miss delay against the miss position over mismatch seeds is not
+plotted, because the sign-off run contains no model testbench yet.

@@ -10,7 +10,9 @@ node X with a reference copied from a bank of off compare branches, so a
 single differing bit is told from the full-match leakage by current, not by a
 voltage threshold on the match line. Every block is transistors, and the
 sense amplifier is drawn in Magic and simulated as extracted in the row. The
-self-test sequencer and the real-number model are not built yet.
+self-test sequencer is synthesisable SystemVerilog (rtl/), routed by the kit's
+stock OpenROAD flow, and a real-number SystemVerilog model of the row (model/)
+is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 
 ```
  CLK ──► clock_driver ──► clk_row, clkb_row, WL, wen_row, test_row
@@ -19,7 +21,8 @@ self-test sequencer and the real-number model are not built yet.
                                               └─► 7 neighbour rows (bench)  │
  WDATA, WE ──┐                                                             ▼
  SEQ_WDATA ──┴► write_driver x40 ─► BL, BLB ──► tag_cell x40 ─► FOOT ─► sense ─► MISS
- MARGIN ─► sense                                            (sequencer: not built yet)
+ MARGIN ─► sense
+ CLK, TEST, MISS ─► sequencer ─► SEQ_SL/SLB, SEQ_WDATA, SEQ_WE, PASS
 ```
 
 ## Sense amplifier
@@ -76,7 +79,7 @@ every row "on the schematic", also those it simulates with the extracted sense.
 | discrimination_branch | ≥ 2 (mean − 3σ) | 9.8 | discrimination, ss_hot | met |
 | discrimination_leak | ≥ 2 (mean − 3σ) | 4.4 | discrimination, ff_hot | met |
 | power | ≤ 0.4 mW | 0.526 mW (search 0.264, sense 0.183, clock 0.079) | power, tt | open |
-| standby | ≤ 3 uA | 2.04 uA, sequencer not included | standby, ff_hot | met |
+| standby | ≤ 3 uA | 2.04 uA for the row; 6.47 uA with the routed sequencer held in reset (standby bench run on its own) | standby, ff_hot | open |
 | input_cases (own) | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 6 at ss_hot | inputs, every corner | open |
 | foot_at_miss (own) | ≤ 0.2 V | 0.15 to 0.19 V | headroom, tt, ss_hot, sf_cold | met |
 | loop_speed (own) | ≤ 0.3 ns | 0.89 ns at ss_hot, 0.64 ns at sf_cold | headroom | open |
@@ -87,7 +90,10 @@ every row "on the schematic", also those it simulates with the extracted sense.
 | loop_settled (own) | ≤ 2 % | 0.07 % | stability, every corner | met |
 | reference_clocked (own) | 0.75 to 1.25 | 0.28 to 1.81 | reference, every corner | open |
 | restart_low, restart_high (own) | ≤ 12 cycles | 17 (never correct in the 17 cycles) at ss_hot; restart_high 3 at sf_cold; 0 elsewhere | restart benches | open |
-| model_agreement, sequencer rows | | not built | | open |
+| model_agreement | ≤ 15 % | 5.4 % at ss_hot; 1.5 to 8.5 % over the five corners on the sense with the 1.2/0.26 G diode (model bench run on its own) | model, every corner | met there |
+| sequencer_bench, sequencer_reset | 0 | 0 failed checks, 0 unknown outputs (Icarus bench run on its own) | sequencer_bench | met there |
+| sequencer setup, hold, route | ≥ 0 ns, 0 | 0.120 ns setup, 0.011 ns hold, 0 violations (flow run on its own) | sequencer_flow | met there |
+| self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | PASS at tt, ss_hot and ff_hot (self_test bench run on its own at those corners) | self_test, every corner | met there |
 
 Each open row stands in `signoff/pending` with its figure and the analysis,
 and CI prints that list. doc/failures.rst records the designs that were tried
@@ -171,9 +177,10 @@ the benches' vdd parameter.
 | CLK | input | 250 MHz clock; high evaluates, low precharges |
 | TAG0..39, TAGB0..39 | input | search tag and complement; change from 0.3 ns after CLK falls until 0.3 ns before it rises |
 | WDATA0..39, WE | input | write port, same window; written while CLK and WE are high |
-| TEST | input | hands the search and write lines to SEQ_SL, SEQ_SLB, SEQ_WDATA and SEQ_WE |
+| TEST | input | hands the search and write lines to the sequencer, and holds it in reset while low; must settle 1.0 ns before CLK rises, because it also feeds the sequencer's clock gate |
 | MARGIN | input | doubles the reference; change only while CLK is low |
-| SEQ_SL0..39, SEQ_SLB0..39, SEQ_WDATA0..39, SEQ_WE | input | sequencer side of the TEST multiplexers; tie low while the sequencer is absent |
+| SEQ_SL0..39, SEQ_SLB0..39, SEQ_WDATA0..39, SEQ_WE | input | sequencer side of the TEST multiplexers, driven by the sequencer |
+| PASS | output (sequencer) | high after a self-test in which every result was right, until TEST falls |
 | SL0..39, SLB0..39, BL0..39, BLB0..39 | output | search and bit lines, for the other rows of a bank |
 | MISS | output | high when a bit differs; for a latch that samples at the falling edge of CLK |
 
@@ -189,8 +196,9 @@ each case:
 
 ## Using it
 
-You need the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Magic, Python 3 with
-pytest and the klayout module, GNU make, and `signoff`, the project's
+You need the IHP SG13G2 PDK under PDK_ROOT, ngspice 45, Magic, Icarus Verilog,
+Yosys and OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Python 3 with
+pytest, matplotlib and the klayout module, GNU make, and `signoff`, the project's
 sign-off tool. Only a last line of SIGNOFF PASS from `signoff run` is signed
 off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
@@ -198,6 +206,9 @@ off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 make            # draws the sense, then simulates the row at tt: each input case's result and the miss delay
 make test       # what CI runs: layout, kit rules, pytest, then signoff run on every configuration, then the pending list
 make crossings  # headroom and inputs benches at the range crossings, outside CI
+make sequencer-bench  # the sequencer's self-checking Icarus bench around the model
+make sequencer-flow   # the sequencer through the kit's OpenROAD flow, with its slack
+make datasheet        # the datasheet's plots from a sign-off run (DATASHEET_RUN)
 ```
 
 `make` takes about 5 minutes on one core, going by the bench times below. `.ci/run` installs what is
@@ -215,7 +226,10 @@ missing and calls `make test`.
 | measure/ | the function-error measurement that the clocked benches run after ngspice |
 | tools/ | the netlist and stimulus generators, the kit rule script and the layout plot |
 | signoff/ | the configurations, the locked limits and the pending list |
-| doc/ | the design review, the design failures and the layout plot |
+| rtl/ | the self-test sequencer |
+| flow/ | the sequencer's OpenROAD flow configuration and its script |
+| model/ | the real-number model, its characterisation command and plot |
+| doc/ | the datasheet, the model guide, the design review, the design failures and the plots |
 
 ## Bench run times
 
