@@ -304,7 +304,8 @@ Electrical characteristics
 (capacitance only) in a row whose other blocks are schematics with the PDK's
 ``cparasitic`` wire estimates. Mismatch rows use 30 fixed-seed samples.
 
-Rows marked "sign-off run 9116024" come from one
+Rows marked "CI sign-off run of 922ab36" come from the sign-off run of a
+clean-clone CI run of that commit, and rows marked "sign-off run 9116024" from one
 ``signoff run signoff/mudtagmatch.toml`` on a clean clone of that commit,
 the sense as it stands. Rows marked "signoff sim" come from
 ``signoff sim signoff/mudtagmatch.toml BENCH --corner CORNER``, one testbench
@@ -324,8 +325,8 @@ Where a figure is unmet, the row says so with its figure.
    "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 4.40, ff_hot, extracted, "sign-off run 9116024, discrimination bench", met
    "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, 0.119 at ff_hot, "ff_hot, fs_hot, ss_hot", extracted, "sign-off run 9116024, discrimination bench", unmet at ff_hot
    "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.962 to 2.039, tt, extracted, "sign-off run 9116024, discrimination bench", met
-   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.526 mW (search drivers 0.264, sense 0.183, clock 0.079), sequencer not in that run", tt, extracted, "sign-off run 9116024, power bench", unmet
-   "Standby current, clock stopped in precharge", ≤ 3 uA, "2.04 uA for the row, 6.47 uA with the routed sequencer in reset", ff_hot, "extracted, sequencer on the kit's cell SPICE", "sign-off run 9116024 (row), signoff sim of the standby bench (with the sequencer)", unmet with the sequencer
+   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.535 mW (search drivers 0.264, sense 0.183, clock 0.079, idle sequencer 0.008)", tt, extracted, "CI sign-off run of 922ab36, power bench", unmet
+   "Standby current, clock stopped in precharge", ≤ 3 uA, "6.47 uA with the routed sequencer in reset (2.04 uA for the row alone)", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 922ab36, standby bench", unmet
    "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.151 to 0.194 V, highest at tt", "tt, ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", met
    "Far search line at 80 % to 80 % of the branch current in the mirror", ≤ 0.3 ns, "0.893 ns at ss_hot, 0.643 ns at sf_cold", "ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", unmet
    "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.384 ns at tt, 0.694 ns at ss_hot, 0.561 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", unmet at ss_hot and sf_cold
@@ -334,10 +335,10 @@ Where a figure is unmet, the row says so with its figure.
    "Reference in a 250 MHz evaluation over the reference with CLK held high", 0.75 to 1.25, "0.281 at ff_hot to 1.813 at tt", every corner, extracted, "sign-off run 9116024, reference bench", unmet
    "Cycles to correct results after a restart from the low held state", ≤ 12, "0 at every corner but ss_hot, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "sign-off run 9116024, restart_low bench", unmet at ss_hot
    "Cycles to correct results after a restart from the high held state", ≤ 12, "0 at tt, ff_hot and fs_hot, 3 at sf_cold, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "sign-off run 9116024, restart_high bench", unmet at ss_hot
-   "Model far-end miss delay against the extracted transistors", ≤ 15 %, "5.4 % at ss_hot (model 1.717 ns, transistors 1.814 ns)", ss_hot, "model and extracted", "signoff sim, model bench", met there
-   "Self-test on transistors: PASS at the end, as a share of VDD", ≥ 0.9, "1.0 at tt, ss_hot and ff_hot", "tt, ss_hot, ff_hot", "extracted, sequencer on the kit's cell SPICE", "signoff sim, self_test bench", met there
-   "Sequencer bench failures and unknowns after reset", "0, 0", "0, 0", none, logic, "Icarus bench, run on its own", met
-   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "flow script, run on its own", met
+   "Model far-end miss delay against the extracted transistors", ≤ 15 %, "0.8 to 8.1 %, highest at ff_hot; 5.4 % at ss_hot (model 1.717 ns, transistors 1.814 ns)", every corner, "model and extracted", "CI sign-off run of 922ab36, model bench", met
+   "Self-test on transistors: PASS at the end, as a share of VDD", ≥ 0.9, "1.0 at every corner, never high before", every corner, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 922ab36, self_test bench", met
+   "Sequencer bench failures and unknowns after reset", "0, 0", "0, 0", none, logic, "CI sign-off run of 922ab36, sequencer_bench", met
+   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of 922ab36, sequencer_flow", met
 
 Plots
 -----

@@ -343,3 +343,15 @@ bias floors at 0.8/2 in place of 0.4/1, the same ratio at four times the
 area, brought it to 0.0135: the floors set the spread. With the larger floors
 drawn, the extracted sense gives 1.962 to 2.039 at tt and at least 1.951 and
 at most 2.049 at every corner (discrimination bench, 30 samples each). Kept.
+
+Sequencer leakage in standby
+----------------------------
+
+With the routed sequencer on the kit's cell SPICE added to the standby bench,
+held in reset by TEST low, the standby current at ff_hot rose from 2.04 to
+6.47 uA, against 3 uA (standby bench, one run). The plan gave the sequencer
+about 60 cells and 0.5 uA. The routed netlist has 238 cells, and 122 of them
+are the output drivers that its 123 ports need, because every port takes its
+own buffer and the synthesis shares each pattern bit among many ports. The
+cells leak about 19 nA each at ff, 1.32 V and 110 C. Nothing has been changed
+yet, and the standby row stands open.
