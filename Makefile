@@ -77,7 +77,6 @@ SEQUENCER_FLOW := rtl/mudtagmatch_sequencer.sv flow/config.mk flow/constraint.sd
 
 .PHONY: sequencer-bench sequencer-flow sequencer-spice
 
-
 sequencer-bench:
 	$(PYTHON) tests/sequencer/run.py
 

@@ -6,7 +6,6 @@
 .include bench/dut.spice
 .include build/sequencer/mudtagmatch_sequencer.spice
 .include build/sequencer/sequencer_instance.spice
-.include build/sequencer/mudtagmatch_sequencer.spice
 .include tests/cases/standby_stimulus.spice
 
 * supply, test select and a clock stopped in precharge

@@ -78,36 +78,37 @@ def top(probe=False):
     return "\n".join(lines)
 
 
-def bench_dut(probe=False):
-    supplies = " ".join(f"VDD_{block.upper()}" for block in SUPPLIES) if probe else "VPWR"
+def row_in_bank(title, supplies="VPWR", subcircuit="mudtagmatch"):
+    """The row under test and the seven neighbouring rows on every column."""
     pins = (f"CLK WE TEST MARGIN SEQ_WE {bus('TAG')} {bus('TAGB')} {bus('WDATA')} "
             f"{bus('SEQ_SL')} {bus('SEQ_SLB')} {bus('SEQ_WDATA')} "
             f"{bus('SL')} {bus('SLB')} {bus('BL')} {bus('BLB')} MISS {supplies} VSS")
-    lines = [HEADER, "* row under test in its bank", "",
-             f"Xdut {pins} {'mudtagmatch_probe' if probe else 'mudtagmatch'}", "", "* seven neighbouring rows on every column"]
+    lines = [HEADER, title, "", f"Xdut {pins} {subcircuit}", "", "* seven neighbouring rows on every column"]
     for bit in range(BITS):
         lines.append(f"Xbank{bit} SL{bit} SLB{bit} BL{bit} BLB{bit} VSS neighbour_rows")
+    return lines
+
+
+def tied_low(nets):
+    """Each bit of the given buses tied to VSS through 1 kohm."""
+    return [f"R{net.lower()}{bit} {net}{bit} VSS 1k" for bit in range(BITS) for net in nets]
+
+
+def bench_dut(probe=False):
+    supplies = " ".join(f"VDD_{block.upper()}" for block in SUPPLIES) if probe else "VPWR"
+    lines = row_in_bank("* row under test in its bank", supplies,
+                        "mudtagmatch_probe" if probe else "mudtagmatch")
     lines += ["", "* idle sequencer outputs", "Rseq_we SEQ_WE VSS 1k"]
-    for bit in range(BITS):
-        for net in ("SEQ_SL", "SEQ_SLB", "SEQ_WDATA"):
-            lines.append(f"R{net.lower()}{bit} {net}{bit} VSS 1k")
+    lines += tied_low(("SEQ_SL", "SEQ_SLB", "SEQ_WDATA"))
     lines.append("")
     return "\n".join(lines)
 
 
 def bench_self_test():
     """The row with its SEQ_* inputs left to the routed sequencer."""
-    pins = (f"CLK WE TEST MARGIN SEQ_WE {bus('TAG')} {bus('TAGB')} {bus('WDATA')} "
-            f"{bus('SEQ_SL')} {bus('SEQ_SLB')} {bus('SEQ_WDATA')} "
-            f"{bus('SL')} {bus('SLB')} {bus('BL')} {bus('BLB')} MISS VPWR VSS")
-    lines = [HEADER, "* row under test in its bank, its SEQ_* inputs free for the sequencer", "",
-             f"Xdut {pins} mudtagmatch", "", "* seven neighbouring rows on every column"]
-    for bit in range(BITS):
-        lines.append(f"Xbank{bit} SL{bit} SLB{bit} BL{bit} BLB{bit} VSS neighbour_rows")
+    lines = row_in_bank("* row under test in its bank, its SEQ_* inputs free for the sequencer")
     lines += ["", "* idle pins", "Rwe WE VSS 1k", "Rmargin MARGIN VSS 1k"]
-    for bit in range(BITS):
-        for net in ("TAG", "TAGB", "WDATA"):
-            lines.append(f"R{net.lower()}{bit} {net}{bit} VSS 1k")
+    lines += tied_low(("TAG", "TAGB", "WDATA"))
     lines.append("")
     return "\n".join(lines)
 
