@@ -87,7 +87,8 @@ $(SEQUENCER).v: $(SEQUENCER_FLOW)
 	$(PYTHON) flow/run.py --out build/sequencer
 
 $(SEQUENCER).spice: $(SEQUENCER).v tools/netlist_to_spice.py
-	$(PYTHON) tools/netlist_to_spice.py $< -o $@ --instance build/sequencer/sequencer_instance.spice
+	$(PYTHON) tools/netlist_to_spice.py $< -o $@ --instance build/sequencer/sequencer_instance.spice \
+		--net TEST=TEST_SEQ --net VPWR=VSEQ
 
 sequencer-spice: $(SEQUENCER).spice
 

@@ -18,6 +18,8 @@ Vss VSS 0 0
 Rtest TEST VSS 1k
 
 * routed sequencer, idle with TEST low, on a supply of its own
+* on the rail that its power switch gives it while TEST is high
+Xswitch TEST TEST_SEQ VSEQ PASS VPWR VSS sequencer_switch
 Vsequencer VPWR 0 {vdd}
 Xpass_load PASS VSS cparasitic c=5f
 
@@ -31,6 +33,9 @@ Vlatch_supply VDD_LATCH 0 {vdd}
 Xlatch latched MISS CLK VDD_LATCH VSS sg13g2_dlhq_1
 
 * average over the 40 search cycles after the write
+* ngspice's default reltol of 1e-3, which halves the run; at tt the total
+* moved from 0.535 to 0.531 mW against the run at 1e-4
+.option method=gear reltol=1e-3
 .tran 20p 166n 0 100p
 .meas tran clock_avg avg i(Vclock) from=6n to=166n
 .meas tran search_avg avg i(Vsearch) from=6n to=166n

@@ -25,5 +25,9 @@ Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 * power-up with the held replica gate at VPWR and the return gate at VSS
 .ic v(xdut.xsense.rg)={vdd} v(xdut.xsense.rga)={vdd} v(xdut.xsense.return_gate)=0
 
+* ngspice's default reltol of 1e-3, which halves the run; at sf_cold it counts
+* the same 3 cycles as at 1e-4. The function bench stays at 1e-4: at ss_hot its
+* late misses sit at the latch edge, and 1e-3 moved them (22 to 60 errors).
+.option method=gear reltol=1e-3
 .tran 20p 70n 0 100p
 .end

@@ -26,5 +26,9 @@ Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 * to VPWR, and the replica bank charge its foot
 .ic v(xdut.xsense.rg)=0 v(xdut.xsense.rga)=0 v(xdut.xsense.return_gate)={vdd} v(xdut.xsense.rfoot)=0.5 v(xdut.xsense.rmi)=0.5
 
+* ngspice's default reltol of 1e-3, which halves the run; restart_high at sf_cold
+* counts the same 3 cycles as at 1e-4. The function bench stays at 1e-4: at ss_hot
+* its late misses sit at the latch edge, and 1e-3 moved them (22 to 60 errors).
+.option method=gear reltol=1e-3
 .tran 20p 70n 0 100p
 .end

@@ -20,6 +20,8 @@ Xmiss_wire MISS VSS cparasitic c=5f
 Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 
 * routed sequencer, held in reset by TEST low
+* on the rail that its power switch gives it while TEST is high
+Xswitch TEST TEST_SEQ VSEQ PASS VPWR VSS sequencer_switch
 Xpass_load PASS VSS cparasitic c=5f
 
 * take the mean over the 20 ns from 20 ns after the stop

@@ -84,7 +84,10 @@ drives the SEQ_* pins of the row.
      - High doubles the reference current.
    * - TEST
      - input
-     - High hands the search and write lines to the SEQ_* pins.
+     - High hands the search and write lines to the SEQ_* pins and powers
+       the sequencer. Raise it within 0.5 ns after a CLK rise; that cycle's
+       MISS and write are undefined, and the self-test starts at the next
+       CLK rise.
    * - SEQ_SL0 to SEQ_SL39, SEQ_SLB0 to SEQ_SLB39
      - input
      - Search tag and complement from the sequencer, used while TEST is high.
@@ -228,11 +231,16 @@ Self-test
 
 While TEST is high the row takes its search and write lines from the
 sequencer, whose clock is gated by TEST through the PDK's integrated clock
-gate. Every SEQ_* output is launched on the falling edge of the clock, so it
+gate. The sequencer's cells sit on a rail of their own, which a PMOS header
+joins to VPWR only while TEST is high (cells/sequencer_switch.spice), so in
+standby and in normal use the sequencer leaks only through the off header.
+The switch holds the sequencer's reset for 1.6 to 2.6 ns after TEST rises,
+until the rail is up, and holds PASS low until then, so TEST must rise in the
+first 0.5 ns after a CLK rise for the self-test to start at the next one. Every SEQ_* output is launched on the falling edge of the clock, so it
 changes while the search gating holds the lines low. The sequencer samples
 MISS in a latch that is transparent while the clock is high, the same point
 as the bench latch, and reads it at the next rising edge. Cycles are counted
-by rising edges of the gated clock after TEST rises, and the pattern P is
+by rising edges of the gated clock after the reset is released, and the pattern P is
 ``AA_AAAA_AAAA`` (hexadecimal), so the searches of P and its complement use
 both branches of each end cell.
 

@@ -67,11 +67,12 @@ of the plan, and the last table from the review of the revised sense.
      - Idle sequencer in power and standby
      - blocking
      - sequencer clock gated by TEST through the kit's clock gate; the routed
-       sequencer has 238 cells, 122 of them output drivers that its ports
-       force
+       sequencer (238 cells, which leaked 4.4 uA at ff_hot) sits behind a
+       PMOS header that only TEST high turns on, and its reset is held until
+       its rail is up
      - standby and power benches with the routed sequencer on the kit's cell
-       SPICE, held in reset; standby stands open at 6.47 uA at ff_hot, of
-       which the sequencer takes 4.4 uA
+       SPICE behind its switch, TEST low; self_test bench at every corner for
+       the switch's power-up
    * - 7
      - discrimination_leak at ff_hot with short mirror devices: mean less
        three sigma 0.9 to 1.8

@@ -353,5 +353,25 @@ held in reset by TEST low, the standby current at ff_hot rose from 2.04 to
 about 60 cells and 0.5 uA. The routed netlist has 238 cells, and 122 of them
 are the output drivers that its 123 ports need, because every port takes its
 own buffer and the synthesis shares each pattern bit among many ports. The
-cells leak about 19 nA each at ff, 1.32 V and 110 C. Nothing has been changed
-yet, and the standby row stands open.
+cells leak about 19 nA each at ff, 1.32 V and 110 C.
+
+A flow run without the port drivers (DONT_BUFFER_PORTS) gave 117 cells and
+cut the slow Liberty's leakage from 0.214 to 0.126 uW, which scaled from the
+4.4 uA above still leaves about 2.6 uA for the sequencer, and it showed a hold
+slack of -0.070 ns at the MISS latch at the slow corner; it was not kept.
+
+The sequencer now sits on a rail of its own, VSEQ, which a 40/0.13 PMOS
+header (cells/sequencer_switch.spice) joins to VPWR only while TEST is high,
+with a 30 x 30 um MIM reservoir on it. In standby the sequencer leaks through
+the off header, and the standby bench reads 2.43 uA at ff_hot (signoff sim,
+one run). The first cut of the switch released the sequencer's reset (its
+TEST input) 0.6 ns after TEST rose, while VSEQ was still at 0.8 V at ss_hot:
+the flops came up in any state, SEQ_* and PASS rose to 0.9 V before the
+reset took hold, and the self-test bench read PASS at 0.87 VDD before the
+end. Two 1.5 um long inverter stages now hold the reset 1.6 to 2.6 ns past
+TEST, after VSEQ has risen, and a clamp holds PASS at VSS until then; with a
+1 um clamp PASS still reached 0.105 VDD for 0.3 ns at ff_hot, so it is 3 um.
+The self-test now raises TEST 0.2 ns after a clock rise, and its first cycle
+is the next rise. PASS then rose at the end at every corner and stayed under
+0.034 VDD before it (self_test bench, signoff sim at each corner), and the
+idle sequencer's share of the power at tt fell from 0.008 mW to 2.4 nW.

@@ -147,7 +147,10 @@ far-end miss delay on transistors as the miss_delay bench does. It prints:
    * - far_delay_ns, near_delay_ns
      - nominal model, bit 39 and bit 0
    * - transistor_delay_ns
-     - whole row on transistors, bit 39, worse of both stored values
+     - whole row on transistors, bit 39, worse of both stored values; not
+       printed when MISS does not rise in the cycle of either search, and
+       delay_error_pct is then 100, the limit of the error as the transistor
+       delay grows without bound
    * - delay_spread_ns, worst_delay_ns
      - far-end spread over the seeds, and the slowest position of any seed
    * - far_margin_delay_ns
@@ -237,8 +240,10 @@ tests/faults/mirror_out_half.patch draws the main mirror output Xmirror_out at
 half its width in the schematic and in the layout script. The
 [[fault]] entry mirror_out_half expects the model_agreement row to fail.
 
-The patched copy was run once at every corner. The model hardly moves, and
-the transistor delay grows by a third or more.
+The patched copy was run once at every corner with signoff sim (schematic
+cells, extracted sense), after the whole-row check learned to read an
+unreported miss. The model hardly moves, and the transistor delay grows by a
+third or more; at ss_hot MISS does not rise in the cycle at all.
 
 .. list-table::
    :header-rows: 1
@@ -249,25 +254,25 @@ the transistor delay grows by a third or more.
      - Transistors (ns)
      - Error (%)
    * - tt
-     - 0.950
-     - 1.428
-     - 33.5
+     - 0.914
+     - 1.352
+     - 32.4
    * - ss_hot
-     - 1.687
-     - MISS does not rise within the high phase
-     - not measured, the command fails
+     - 1.622
+     - MISS does not rise in the cycle
+     - 100 (unreported miss)
    * - ff_hot
-     - 0.746
-     - 1.097
-     - 32.0
+     - 0.705
+     - 1.034
+     - 31.8
    * - sf_cold
-     - 1.287
-     - 2.083
-     - 38.2
+     - 1.243
+     - 1.966
+     - 36.8
    * - fs_hot
-     - 0.837
-     - 1.217
-     - 31.3
+     - 0.800
+     - 1.149
+     - 30.4
 
 Limits of the model
 -------------------

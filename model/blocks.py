@@ -261,6 +261,10 @@ def compare(header, netlist, root, vdd, sink_ua, switch_v, step_ns=0.5):
     return "\n".join(lines) + "\n"
 
 
+# the two searches of the stored words: the search starting after each time is read
+ROW_SEARCHES_NS = (9.5, 17.5)
+
+
 def row(header, netlist, root):
     """Whole row on transistors, far-end miss after a many-bit write, as the miss_delay bench."""
     lines = preamble("mudtagmatch model check: whole-row far-end miss delay", header, netlist, root,
@@ -271,12 +275,9 @@ def row(header, netlist, root):
               "Vclk clk_src 0 pulse({vdd} 0 0 50p 50p 1.95n 4n)", "Rclk clk_src CLK 50", "",
               "* bench latch on MISS", "Xmiss_wire MISS VSS cparasitic c=5f",
               "Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1", "",
-              ".tran 20p 22n 0 100p", "",
-              ".meas tran delay_stored0 trig v(CLK) val={vdd/2} rise=1 td=9.5n "
-              "targ v(MISS) val={vdd/2} rise=1 td=9.5n",
-              ".meas tran delay_stored1 trig v(CLK) val={vdd/2} rise=1 td=17.5n "
-              "targ v(MISS) val={vdd/2} rise=1 td=17.5n",
-              ".meas tran transistor_delay_ns param='max(delay_stored0, delay_stored1)*1e9'", ".end"]
+              "* the waveforms, so that a MISS that never rises is read as such and not as a failed measure",
+              ".control", "set wr_singlescale", "set wr_vecnames", "tran 20p 22n 0 100p",
+              "wrdata row_waves.txt v(clk) v(miss)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -181,6 +181,25 @@ def read_sweep(text, seeds, bits=blocks.BITS):
     return misses, margins
 
 
+def row_delay(env):
+    """Far-end miss delay of the whole row on transistors, the later of its two searches, in ns.
+
+    None when either search's MISS never rises in its cycle."""
+    blocks.run(blocks.row(env["header"], env["netlist"], ROOT), "row", env["folder"], [], timeout_s=1800)
+    waves = blocks.read_table(env["folder"] / "row_waves.txt", ["time", "v(clk)", "v(miss)"])
+    delays = []
+    for after_ns in blocks.ROW_SEARCHES_NS:
+        delay = fit.search_delay(waves["time"], waves["v(clk)"], waves["v(miss)"], env["vdd"] / 2,
+                                 after_ns * 1e-9)
+        if delay is None:
+            progress(f"row: MISS does not rise in the search after {after_ns} ns, so the miss is never "
+                     "reported and the model's error is taken as 100 %")
+            return None
+        delays.append(delay * 1e9)
+    progress("row: far-end miss delays " + ", ".join(f"{delay:.4f}" for delay in delays) + " ns")
+    return max(delays)
+
+
 def write_csv(path, misses, margins):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -207,10 +226,8 @@ def main():
                                     f"the fitted sum {expected:.4f} ns")
         write_csv(env["folder"] / "model_delay.csv", misses, margins)
 
-        row = timed("row", lambda: blocks.run(
-            blocks.row(env["header"], env["netlist"], ROOT), "row", env["folder"],
-            ["transistor_delay_ns"], timeout_s=1800))
-        figures = fit.summarise(misses, row["transistor_delay_ns"])
+        transistor_ns = timed("row", lambda: row_delay(env))
+        figures = fit.summarise(misses, transistor_ns)
     except (CharacteriseError, blocks.SpiceError, fit.FitError, OSError, ValueError) as error:
         print(f"[model] error: {error}", file=sys.stderr)
         return 1

@@ -220,20 +220,48 @@ def model_delay_ns(parameters, position=0, margin=False):
     return front + loop + compare + p["T_MISS_NS"]
 
 
+def search_delay(times, clock, miss, level, after):
+    """Clock rising to MISS rising in the search after `after`, in the times' unit.
+
+    None when MISS does not rise before the next clock rise: the row then never
+    reports that miss, because precharge pulls MISS low again."""
+    start = crossing(times, clock, level, rising=True, after=after)
+    # the next edge is looked for from the first sample past this one
+    past = next(time for time in times if time > start)
+    try:
+        end = crossing(times, clock, level, rising=True, after=past)
+    except FitError:
+        end = times[-1]
+    try:
+        rise = crossing(times, miss, level, rising=True, after=start)
+    except FitError:
+        return None
+    return rise - start if rise < end else None
+
+
 def summarise(delays, transistor_ns, far=39, near=0):
-    """Datasheet figures from {(seed, position): delay} and the transistor far-end delay."""
-    positive(transistor_ns, "the transistor delay")
+    """Datasheet figures from {(seed, position): delay} and the transistor far-end delay.
+
+    A transistor delay of None is a miss that the row never reported: its delay
+    is unbounded, and |model - t| / t tends to 100 % as t grows, so the error is
+    taken as 100 %."""
+    if transistor_ns is not None:
+        positive(transistor_ns, "the transistor delay")
     for key in [(0, far), (0, near)]:
         if key not in delays:
             raise FitError(f"the model sweep has no delay for seed {key[0]} at position {key[1]}")
     far_delays = [delay for (seed, position), delay in delays.items() if position == far]
     all_delays = list(delays.values())
     far_nominal = delays[(0, far)]
-    return {
-        "delay_error_pct": 100.0 * abs(far_nominal - transistor_ns) / transistor_ns,
+    figures = {
         "far_delay_ns": far_nominal,
         "near_delay_ns": delays[(0, near)],
-        "transistor_delay_ns": transistor_ns,
         "delay_spread_ns": max(far_delays) - min(far_delays),
         "worst_delay_ns": max(all_delays),
     }
+    if transistor_ns is None:
+        figures["delay_error_pct"] = 100.0
+    else:
+        figures["delay_error_pct"] = 100.0 * abs(far_nominal - transistor_ns) / transistor_ns
+        figures["transistor_delay_ns"] = transistor_ns
+    return figures

@@ -196,6 +196,25 @@ def test_spread_and_worst_in_both_orders():
         assert figures["worst_delay_ns"] == pytest.approx(1.2)
 
 
+def test_search_delay_known_answer_and_a_miss_that_never_comes():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0]
+    clock = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 1.0, 1.0, 0.0, 0.0]
+    miss = [0.0, 0.0, 0.0, 0.0, 1.0, 0.0, 0.0, 0.0, 0.0, 0.0]
+    # clock through 0.5 at 1.5, MISS through 0.5 at 3.5
+    assert fit.search_delay(times, clock, miss, 0.5, after=0.0) == pytest.approx(2.0)
+    # no rise after the second clock edge
+    assert fit.search_delay(times, clock, miss, 0.5, after=4.0) is None
+    # a rise only after the next clock edge is not this search's
+    late = [0.0] * 7 + [1.0, 1.0, 1.0]
+    assert fit.search_delay(times, clock, late, 0.5, after=0.0) is None
+
+
+def test_summary_of_an_unreported_miss_is_a_full_error():
+    figures = fit.summarise({(0, 39): 1.7, (0, 0): 1.0}, None)
+    assert figures["delay_error_pct"] == pytest.approx(100.0)
+    assert "transistor_delay_ns" not in figures
+
+
 def test_summary_without_the_far_end_fails():
     with pytest.raises(fit.FitError):
         fit.summarise({(0, 0): 1.0}, 1.0)

@@ -143,6 +143,21 @@ def test_instance_uses_port_names():
     assert netlist_to_spice.instance_text(subcircuit) == "Xseq CLK MISS PASS VPWR VSS seq\n"
 
 
+def test_instance_puts_named_ports_on_other_nodes():
+    subcircuit = ".subckt seq CLK MISS PASS\n+ VPWR VSS\nXa A B c\n.ends seq\n"
+    nets = netlist_to_spice.read_nets(["VPWR=VSEQ", "PASS=PASS_SEQ"])
+    assert netlist_to_spice.instance_text(subcircuit, nets) == "Xseq CLK MISS PASS_SEQ VSEQ VSS seq\n"
+
+
+def test_instance_with_an_unknown_or_garbled_net_fails():
+    subcircuit = ".subckt seq CLK MISS PASS VPWR VSS\nXa A B c\n.ends seq\n"
+    with pytest.raises(netlist_to_spice.NetlistError):
+        netlist_to_spice.instance_text(subcircuit, {"TSET": "TEST_SEQ"})
+    for pairs in (["VPWR"], ["=VSEQ"], ["VPWR="], ["VPWR=A", "VPWR=B"]):
+        with pytest.raises(netlist_to_spice.NetlistError):
+            netlist_to_spice.read_nets(pairs)
+
+
 def test_instance_needs_a_subcircuit():
     with pytest.raises(netlist_to_spice.NetlistError):
         netlist_to_spice.instance_text("Xcell A B sg13g2_inv_1\n")

@@ -343,8 +343,22 @@ def wrap(fields, width=100):
     return "\n".join(lines)
 
 
-def instance_text(subcircuit):
-    """One instance of the subcircuit, each port on the node of its own name."""
+def read_nets(pairs):
+    """{port: node} from PORT=NODE arguments."""
+    nets = {}
+    for pair in pairs or []:
+        port, equals, node = pair.partition("=")
+        if not equals or not port or not node or "=" in node:
+            raise NetlistError(f"--net {pair!r} is not PORT=NODE")
+        if port in nets:
+            raise NetlistError(f"--net names port {port} twice")
+        nets[port] = node
+    return nets
+
+
+def instance_text(subcircuit, nets=None):
+    """One instance of the subcircuit, each port on the node of its own name or the one `nets` gives."""
+    nets = dict(nets or {})
     header = []
     for line in subcircuit.splitlines():
         if header and not line.startswith("+"):
@@ -354,7 +368,10 @@ def instance_text(subcircuit):
     if not header:
         raise NetlistError("no .subckt line in the converted netlist")
     name, ports = header[1], header[2:]
-    return wrap([f"X{name}"] + ports + [name]) + "\n"
+    unknown = sorted(set(nets) - set(ports))
+    if unknown:
+        raise NetlistError(f"the subcircuit has no port {', '.join(unknown)}")
+    return wrap([f"X{name}"] + [nets.get(port, port) for port in ports] + [name]) + "\n"
 
 
 def main():
@@ -364,6 +381,8 @@ def main():
     parser.add_argument("--cells", help="cell SPICE library (default: the kit's)")
     parser.add_argument("--models", help="cell Verilog models (default: the kit's)")
     parser.add_argument("--instance", help="also write an instance of the subcircuit whose nodes are its port names")
+    parser.add_argument("--net", action="append", metavar="PORT=NODE",
+                        help="in the instance, put PORT on NODE instead (repeatable)")
     arguments = parser.parse_args()
 
     try:
@@ -374,12 +393,13 @@ def main():
                 raise NetlistError(f"{path} is missing")
         text = convert(Path(arguments.netlist).read_text(), read_cell_pins(cells.read_text()),
                        read_cell_outputs(models.read_text()), Path(arguments.netlist).name)
+        instance = instance_text(text, read_nets(arguments.net)) if arguments.instance else None
     except NetlistError as error:
         print(f"netlist_to_spice: {error}", file=sys.stderr)
         sys.exit(1)
     Path(arguments.output).write_text(text)
-    if arguments.instance:
-        Path(arguments.instance).write_text(instance_text(text))
+    if instance is not None:
+        Path(arguments.instance).write_text(instance)
         print(f"netlist_to_spice: instance written to {arguments.instance}")
     count = sum(1 for line in text.splitlines() if line.startswith("X"))
     print(f"netlist_to_spice: {count} cells written to {arguments.output}")
