@@ -188,7 +188,11 @@ clock edge at ss_hot, and if a branch conducts, X falls and MISS rises. MISS mus
 high before CLK falls, because the latch that reads it samples at the falling
 edge. MISS falls with CLK, since it is the NOR of X and the inverted clock.
 In a write (WE high) the word on WDATA is written into the cells while CLK is
-high, and no search takes place.
+high, and no search takes place. MISS of a write cycle is not a result and
+must be ignored: when a write flips many bits, the charge that the flipping
+cells couple into FOOT can raise it (MISS rose in the self-test's write of the
+complement over its pattern, all 40 bits flipping, in a self_test run at
+ss_hot read by its waveforms).
 
 ::
 
@@ -234,7 +238,7 @@ sequencer, whose clock is gated by TEST through the PDK's integrated clock
 gate. The sequencer's cells sit on a rail of their own, which a PMOS header
 joins to VPWR only while TEST is high (cells/sequencer_switch.spice), so in
 standby and in normal use the sequencer leaks only through the off header.
-The switch holds the sequencer's reset for 1.6 to 2.6 ns after TEST rises,
+The switch holds the sequencer's reset for 1.7 to 2.7 ns after TEST rises,
 until the rail is up, and holds PASS low until then, so TEST must rise in the
 first 0.5 ns after a CLK rise for the self-test to start at the next one. Every SEQ_* output is launched on the falling edge of the clock, so it
 changes while the search gating holds the lines low. The sequencer samples

@@ -368,10 +368,16 @@ one run). The first cut of the switch released the sequencer's reset (its
 TEST input) 0.6 ns after TEST rose, while VSEQ was still at 0.8 V at ss_hot:
 the flops came up in any state, SEQ_* and PASS rose to 0.9 V before the
 reset took hold, and the self-test bench read PASS at 0.87 VDD before the
-end. Two 1.5 um long inverter stages now hold the reset 1.6 to 2.6 ns past
-TEST, after VSEQ has risen, and a clamp holds PASS at VSS until then; with a
-1 um clamp PASS still reached 0.105 VDD for 0.3 ns at ff_hot, so it is 3 um.
+end. Two 1.5 um long inverter stages now hold the reset 1.7 ns (ff_hot) to
+2.7 ns (ss_hot) past TEST, after VSEQ has reached 95 % (0.7 to 1.6 ns), and a
+clamp holds PASS at VSS until the reset is released. With a 1 um clamp PASS
+still reached 0.105 VDD for 0.3 ns at ff_hot; a 3 um clamp on the slow chain's
+own node lengthened the delay to 3.3 ns at ss_hot, leaving 0.5 ns to the
+clock edge, so the 3 um clamp now has an inverter of its own after TEST_SEQ.
 The self-test now raises TEST 0.2 ns after a clock rise, and its first cycle
 is the next rise. PASS then rose at the end at every corner and stayed under
-0.034 VDD before it (self_test bench, signoff sim at each corner), and the
-idle sequencer's share of the power at tt fell from 0.008 mW to 2.4 nW.
+0.035 VDD before it (self_test bench, signoff sim at each corner), and the
+idle sequencer's share of the power at tt fell from 0.008 mW to 2.4 nW. VSEQ
+droops to 0.999 V at ss_hot and 1.196 V at ff_hot at the clock edges through
+the test; the sequencer's flow times it at the nominal supply with a 5 %
+derate, so the droop is covered only by the self-test on transistors.

@@ -177,7 +177,7 @@ the benches' vdd parameter.
 | CLK | input | 250 MHz clock; high evaluates, low precharges |
 | TAG0..39, TAGB0..39 | input | search tag and complement; change from 0.3 ns after CLK falls until 0.3 ns before it rises |
 | WDATA0..39, WE | input | write port, same window; written while CLK and WE are high |
-| TEST | input | hands the search and write lines to the sequencer and powers it through its header switch; low holds it in reset and off; raise it within 0.5 ns after a CLK rise, and the self-test starts at the next rise, because the switch releases the sequencer's reset 1.6 to 2.6 ns after TEST |
+| TEST | input | hands the search and write lines to the sequencer and powers it through its header switch; low holds it in reset and off; raise it within 0.5 ns after a CLK rise, and the self-test starts at the next rise, because the switch releases the sequencer's reset 1.7 to 2.7 ns after TEST |
 | MARGIN | input | doubles the reference; change only while CLK is low |
 | SEQ_SL0..39, SEQ_SLB0..39, SEQ_WDATA0..39, SEQ_WE | input | sequencer side of the TEST multiplexers, driven by the sequencer |
 | PASS | output (sequencer) | high after a self-test in which every result was right, until TEST falls |
