@@ -305,7 +305,7 @@ cycles). At ss_hot every miss is latched as a match by the testbench's latch
 at the falling edge, so no restart count could be read there. The
 self_test testbench runs the whole self-test on transistors, with the routed
 sequencer on the PDK's cell SPICE driving the row: PASS rose at the end and
-never before at tt, ss_hot and ff_hot (signoff sim, one run each). Note that the
+never before at every corner (CI sign-off run of b44f355). Note that the
 sequencer's own MISS latch closes later than the testbench latch, so the
 self-test passes at ss_hot where the function testbench counts late misses.
 
@@ -316,41 +316,38 @@ Electrical characteristics
 (capacitance only) in a row whose other blocks are schematics with the PDK's
 ``cparasitic`` wire estimates. Mismatch rows use 30 fixed-seed samples.
 
-Rows marked "CI sign-off run of 922ab36" come from the sign-off run of a
-clean-clone CI run of that commit, and rows marked "sign-off run 9116024" from one
-``signoff run signoff/mudtagmatch.toml`` on a clean clone of that commit,
-the sense as it stands. Rows marked "signoff sim" come from
-``signoff sim signoff/mudtagmatch.toml BENCH --corner CORNER``, one testbench
-at one corner, on the later commit that adds the sequencer and the model.
-Where a figure is unmet, the row says so with its figure.
+Every row comes from the sign-off run of one clean-clone CI run of commit
+b44f355 (``.ci/run``, which ends in ``signoff run signoff/mudtagmatch.toml``),
+37.6 minutes on 8 cores. Where a figure is unmet, the row says so with its
+figure.
 
 .. csv-table::
    :header: Parameter, Limit, Figure, Corner, Netlist, Run, Status
    :widths: 24, 10, 20, 10, 9, 15, 12
 
-   "Miss delay, CLK to MISS at 50 %, one far-end branch, after a write that flips every bit", ≤ 1.2 ns (stretch ≤ 0.8 ns), 1.814 ns, ss_hot, extracted, "sign-off run 9116024, miss_delay bench", unmet
-   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 22 at ss_hot", every corner, extracted, "sign-off run 9116024, function bench", unmet at ss_hot
-   "Wrong results with inputs at and outside their rules", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 6 at ss_hot", every corner, extracted, "sign-off run 9116024, inputs bench", unmet at ss_hot
-   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 80, ss_hot, extracted, "sign-off run 9116024, margin bench", unmet (stretch)
-   "Highest MISS in a full match with one low search line at 0.24 V DC", ≤ 0.132 V, 0.079 V, ff_hot, extracted, "sign-off run 9116024, noise_margin bench", met
-   "Branch current over reference, mean less 3 sigma", ≥ 2, 9.83, ss_hot, extracted, "sign-off run 9116024, discrimination bench", met
-   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 4.40, ff_hot, extracted, "sign-off run 9116024, discrimination bench", met
-   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, 0.119 at ff_hot, "ff_hot, fs_hot, ss_hot", extracted, "sign-off run 9116024, discrimination bench", unmet at ff_hot
-   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.962 to 2.039, tt, extracted, "sign-off run 9116024, discrimination bench", met
-   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.535 mW (search drivers 0.264, sense 0.183, clock 0.079, idle sequencer 0.008)", tt, extracted, "CI sign-off run of 922ab36, power bench", unmet
-   "Standby current, clock stopped in precharge", ≤ 3 uA, "6.47 uA with the routed sequencer in reset (2.04 uA for the row alone)", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 922ab36, standby bench", unmet
-   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.151 to 0.194 V, highest at tt", "tt, ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", met
-   "Far search line at 80 % to 80 % of the branch current in the mirror", ≤ 0.3 ns, "0.893 ns at ss_hot, 0.643 ns at sf_cold", "ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", unmet
-   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.384 ns at tt, 0.694 ns at ss_hot, 0.561 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "sign-off run 9116024, headroom bench", unmet at ss_hot and sf_cold
-   "Overshoot of the mirrored current after steps into FOOT", ≤ 20 %, "11.2 to 22.8 %, highest at fs_hot", every corner, extracted, "sign-off run 9116024, stability bench", unmet at ff_hot and fs_hot
-   "Drift of the mirrored current at the end of each step", ≤ 2 %, "0.071 % at fs_hot, the highest", every corner, extracted, "sign-off run 9116024, stability bench", met
-   "Reference in a 250 MHz evaluation over the reference with CLK held high", 0.75 to 1.25, "0.281 at ff_hot to 1.813 at tt", every corner, extracted, "sign-off run 9116024, reference bench", unmet
-   "Cycles to correct results after a restart from the low held state", ≤ 12, "0 at every corner but ss_hot, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "sign-off run 9116024, restart_low bench", unmet at ss_hot
-   "Cycles to correct results after a restart from the high held state", ≤ 12, "0 at tt, ff_hot and fs_hot, 3 at sf_cold, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "sign-off run 9116024, restart_high bench", unmet at ss_hot
-   "Model far-end miss delay against the extracted transistors", ≤ 15 %, "0.8 to 8.1 %, highest at ff_hot; 5.4 % at ss_hot (model 1.717 ns, transistors 1.814 ns)", every corner, "model and extracted", "CI sign-off run of 922ab36, model bench", met
-   "Self-test on transistors: PASS at the end, as a share of VDD", ≥ 0.9, "1.0 at every corner, never high before", every corner, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 922ab36, self_test bench", met
-   "Sequencer bench failures and unknowns after reset", "0, 0", "0, 0", none, logic, "CI sign-off run of 922ab36, sequencer_bench", met
-   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of 922ab36, sequencer_flow", met
+   "Miss delay, CLK to MISS at 50 %, one far-end branch, after a write that flips every bit", ≤ 1.2 ns (stretch ≤ 0.8 ns), 1.814 ns, ss_hot, extracted, "CI sign-off run of b44f355, miss_delay bench", unmet
+   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 22 at ss_hot", every corner, extracted, "CI sign-off run of b44f355, function bench", unmet at ss_hot
+   "Wrong results with inputs at and outside their rules", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 6 at ss_hot", every corner, extracted, "CI sign-off run of b44f355, inputs bench", unmet at ss_hot
+   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 80, ss_hot, extracted, "CI sign-off run of b44f355, margin bench", unmet (stretch)
+   "Highest MISS in a full match with one low search line at 0.24 V DC", ≤ 0.132 V, 0.079 V, ff_hot, extracted, "CI sign-off run of b44f355, noise_margin bench", met
+   "Branch current over reference, mean less 3 sigma", ≥ 2, 9.83, ss_hot, extracted, "CI sign-off run of b44f355, discrimination bench", met
+   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 4.40, ff_hot, extracted, "CI sign-off run of b44f355, discrimination bench", met
+   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, "0.119 at ff_hot, 0.071 at fs_hot, 0.029 at ss_hot", "ff_hot, fs_hot, ss_hot", extracted, "CI sign-off run of b44f355, discrimination bench", unmet at ff_hot
+   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.962 to 2.039, tt, extracted, "CI sign-off run of b44f355, discrimination bench", met
+   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.522 mW (search drivers 0.262, sense 0.183, clock 0.077, idle sequencer behind its switch 0.000002)", tt, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b44f355, power bench", unmet
+   "Standby current, clock stopped in precharge", ≤ 3 uA, "2.43 uA, the sequencer behind its switch included", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b44f355, standby bench", met
+   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.151 to 0.194 V, highest at tt", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b44f355, headroom bench", met
+   "Far search line at 80 % to 80 % of the branch current in the mirror", ≤ 0.3 ns, "0.893 ns at ss_hot, 0.643 ns at sf_cold", "ss_hot, sf_cold", extracted, "CI sign-off run of b44f355, headroom bench", unmet
+   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.384 ns at tt, 0.694 ns at ss_hot, 0.561 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b44f355, headroom bench", unmet at ss_hot and sf_cold
+   "Overshoot of the mirrored current after steps into FOOT", ≤ 20 %, "11.2 to 22.8 %, highest at fs_hot", every corner, extracted, "CI sign-off run of b44f355, stability bench", unmet at ff_hot and fs_hot
+   "Drift of the mirrored current at the end of each step", ≤ 2 %, "0.071 % at fs_hot, the highest", every corner, extracted, "CI sign-off run of b44f355, stability bench", met
+   "Reference in a 250 MHz evaluation over the reference with CLK held high", 0.75 to 1.25, "0.281 at ff_hot to 1.813 at tt", every corner, extracted, "CI sign-off run of b44f355, reference bench", unmet
+   "Cycles to correct results after a restart from the low held state", ≤ 12, "0 at every corner but ss_hot, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "CI sign-off run of b44f355, restart_low bench", unmet at ss_hot
+   "Cycles to correct results after a restart from the high held state", ≤ 12, "0 at tt, ff_hot and fs_hot, 3 at sf_cold, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "CI sign-off run of b44f355, restart_high bench", unmet at ss_hot
+   "Model far-end miss delay against the extracted transistors", ≤ 15 %, "0.8 to 8.1 %, highest at ff_hot; 5.4 % at ss_hot (model 1.717 ns, transistors 1.814 ns)", every corner, "model and extracted", "CI sign-off run of b44f355, model bench", met
+   "Self-test on transistors: PASS at the end, and its highest before, as shares of VDD", "≥ 0.9, ≤ 0.1", "0.998 or more at every corner; at most 0.034 before, at ff_hot", every corner, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b44f355, self_test bench", met
+   "Sequencer bench failures and unknowns after reset", "0, 0", "0, 0", none, logic, "CI sign-off run of b44f355, sequencer_bench", met
+   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of b44f355, sequencer_flow", met
 
 Plots
 -----
@@ -381,5 +378,9 @@ missing or cannot be read.
    Power by block at tt from the power testbench. The write drivers and the
    cells themselves draw almost nothing from their own supplies.
 
-The model's miss delay against the miss position over mismatch seeds is not
-plotted, because the sign-off run contains no model testbench yet.
+.. figure:: datasheet_model_delay.png
+   :width: 65%
+
+   The model's miss delay at ss_hot against the position of the differing
+   bit, for the nominal row and 16 mismatch seeds, from the model testbench
+   of the sign-off run.

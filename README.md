@@ -62,7 +62,7 @@ so it falls as soon as the clock does.
 ## Results
 
 Every figure below comes from one `signoff run signoff/mudtagmatch.toml` on a
-clean clone of this design (the CI run of the sequencer and model commit), with the sense
+clean clone of this design (the CI run of commit b44f355), with the sense
 extracted from its drawn layout and the rest of the row on its schematic
 with the kit's `cparasitic` wire estimates. Mismatch rows use 30 fixed-seed
 samples. The row does its job at tt, ff_hot, fs_hot and sf_cold. At ss_hot
@@ -78,8 +78,8 @@ every row "on the schematic", also those it simulates with the extracted sense.
 | noise_margin | ≤ 0.132 V | 0.079 V | noise_margin, ff_hot | met |
 | discrimination_branch | ≥ 2 (mean − 3σ) | 9.8 | discrimination, ss_hot | met |
 | discrimination_leak | ≥ 2 (mean − 3σ) | 4.4 | discrimination, ff_hot | met |
-| power | ≤ 0.4 mW | 0.535 mW (search 0.264, sense 0.183, clock 0.079, idle sequencer 0.008) | power, tt | open |
-| standby | ≤ 3 uA | 6.47 uA with the routed sequencer held in reset (2.04 uA for the row alone) | standby, ff_hot | open |
+| power | ≤ 0.4 mW | 0.522 mW (search 0.262, sense 0.183, clock 0.077, idle sequencer behind its switch 0.000002) | power, tt | open |
+| standby | ≤ 3 uA | 2.43 uA with the routed sequencer behind its power switch (2.04 uA for the row alone) | standby, ff_hot | met |
 | input_cases (own) | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 6 at ss_hot | inputs, every corner | open |
 | foot_at_miss (own) | ≤ 0.2 V | 0.15 to 0.19 V | headroom, tt, ss_hot, sf_cold | met |
 | loop_speed (own) | ≤ 0.3 ns | 0.89 ns at ss_hot, 0.64 ns at sf_cold | headroom | open |
@@ -93,7 +93,7 @@ every row "on the schematic", also those it simulates with the extracted sense.
 | model_agreement | ≤ 15 % | 0.8 to 8.1 %, highest at ff_hot | model, every corner | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failed checks, 0 unknown outputs | sequencer_bench | met |
 | sequencer setup, hold, route | ≥ 0 ns, 0 | 0.120 ns setup, 0.011 ns hold, 0 violations | sequencer_flow | met |
-| self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | PASS at every corner, never early | self_test, every corner | met |
+| self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | 0.998 VDD or more at every corner, at most 0.034 VDD before | self_test, every corner | met |
 
 Each open row stands in `signoff/pending` with its figure and the analysis,
 and CI prints that list. doc/failures.rst records the designs that were tried
@@ -149,7 +149,8 @@ LU.b violation.
 
 `make crossings` runs the headroom and inputs benches once at the crossings
 that the CI corners do not cover, with the extracted sense. It was run once
-on this design (the commit that the CI run below tested).
+on commit 9116024; the row, the sense and both benches are unchanged since
+(the sequencer and its switch are not in them), and they were not rerun.
 
 | Crossing | MOS, supply, temperature, passives | Miss delay | FOOT at MISS | Input errors |
 |---|---|---|---|---|
@@ -240,8 +241,8 @@ with eight ngspice runs sharing eight cores. These are single observations.
 |---|---|---|
 | function | 410 ns | 20 to 23 min |
 | margin | 330 ns | 15 min (ss_hot) |
-| power | 166 ns | 9 min (tt) |
-| restart_low, restart_high | 70 ns | 3 to 4 min |
+| power | 166 ns, reltol 1e-3 | 8 min (tt) |
+| restart_low, restart_high | 70 ns, reltol 1e-3 | 1.7 to 2.3 min |
 | inputs | 70 ns | 3 to 4 min |
 | noise_margin | 86 ns | 5 min (ff_hot) |
 | miss_delay | 22 ns | 1.7 min (ss_hot) |
@@ -250,15 +251,17 @@ with eight ngspice runs sharing eight cores. These are single observations.
 | reference | clocked and DC | under 1 min |
 | stability | 445 ns of current steps | under 1 min |
 | discrimination | DC, 30 samples a corner | under 4 s a sample |
-| self_test | 88 ns, with the routed sequencer | 14 min (tt, one run on its own) |
+| self_test | 92 ns, with the routed sequencer behind its switch, reltol 1e-3 | 5.4 to 5.8 min |
 | model | block runs and the whole-row miss | about 3 min a corner (runs on their own) |
 | sequencer_flow | OpenROAD flow on two cores | 1 to 1.5 min |
 | sequencer_bench | Icarus | under 1 s |
 
-The times are from the deck's writing to the end of its log in a CI run, so
-a run that waited for a free core counts its wait too. Before the sequencer
-and the model were added, the whole `.ci/run` on a clean clone took 29.3
-minutes and ended green. With them it took 47.2 minutes and ended with
-SIGNOFF FAIL, because the half-width mirror fault gave a command error at
-ss_hot in place of a failed model_agreement row; that fault now stands in
-signoff/pending as a listed miss, and no whole CI run has been made since.
+The times are from the deck's writing to the end of its log in the CI run of
+b44f355, so a run that waited for a free core counts its wait too. The
+function, inputs and margin benches run at a reltol of 1e-4; the self-test,
+restart and power benches at ngspice's default of 1e-3, which halves them
+(at 1e-3 the function bench moved from 22 to 60 errors at ss_hot, where its
+late misses sit at the latch edge, so it stays at 1e-4). The whole `.ci/run`
+on a clean clone of b44f355 took 37.6 minutes and ended green (SIGNOFF OPEN
+for mudtagmatch, every failing row listed, and SIGNOFF PASS for the sense),
+above the aim of 30 minutes, which stands in signoff/pending.
