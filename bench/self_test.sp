@@ -18,7 +18,7 @@ Vclk clk_src 0 pulse({vdd} 0 0 50p 50p 1.95n 4n)
 Rclk clk_src CLK 50
 
 * raise TEST 0.2 ns after the first clock rise, through 1 kohm as a tester pin;
-* the sequencer's reset is released within the next 2.6 ns, so the self-test
+* the sequencer's reset is released 1.7 to 2.7 ns later, so the self-test
 * starts at the rise at 6 ns
 Vtest test_src 0 pwl(0 0 2.2n 0 2.25n {vdd})
 Rtest test_src TEST 1k

@@ -227,7 +227,7 @@ def search_delay(times, clock, miss, level, after):
     reports that miss, because precharge pulls MISS low again."""
     start = crossing(times, clock, level, rising=True, after=after)
     # the next edge is looked for from the first sample past this one
-    past = next(time for time in times if time > start)
+    past = next((time for time in times if time > start), times[-1])
     try:
         end = crossing(times, clock, level, rising=True, after=past)
     except FitError:
