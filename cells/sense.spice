@@ -6,38 +6,31 @@
 * 1 um recharges a fully discharged match line well within the 2 ns phase
 Xml_precharge ML CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
 
-* delay the preset release
-* FOOT, MI and G stay at VSS for about 0.1 ns after CLK rises, while the tail
-* and the load mirror wake and the clocked foot injects its channel charge.
-* Released earlier, G jumps with the tail burst and a full match fails at
-* ff_hot. The NAND sets PRESET again as soon as CLK falls, so G is cleared
-* early in precharge.
-* The devices that pull in the release edge are sized against the drawn wires
-* (about 3 fF on each delay node and 6 fF on PRESET). As drawn, the release
-* comes 0.3 ns after CLK at ss_hot and 0.13 ns at ff_hot.
-Xdelay1_p clk_delay1 CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xdelay1_n clk_delay1 CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-Xdelay2_p clk_delay2 clk_delay1 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
-Xdelay2_n clk_delay2 clk_delay1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-Xpreset_clock_p PRESET CLK VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
-Xpreset_delay_p PRESET clk_delay2 VPWR VPWR sg13_lv_pmos w=0.6u l=0.13u
-Xpreset_clock_n PRESET CLK preset_stack VSS sg13_lv_nmos w=1.2u l=0.13u
-Xpreset_delay_n preset_stack clk_delay2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+* preset release
+* PRESET follows CLK through one inverter, so FOOT, MI and G are released
+* with the clock. The edge is quiet without a delay: the tail starts at its
+* held bias, VTH is held, and a dummy takes back the clocked foot's charge.
+Xpreset_p PRESET CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
+Xpreset_n PRESET CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * amplifier bias and loop threshold
 * The rhigh resistor sets about 10 uA through the 1/0.5 diode, and the 6 kohm
 * rppd resistor below it gives VTH, about 60 mV, the threshold that both the
 * main and the replica loops regulate to. The branch runs while BIAS_OFF is
-* low. In precharge VBP is held at VSS with the head open, so nothing flows,
-* and the diode lifts VBP from below with a large current when the clock
-* rises, which starts the main tail strong.
+* low. When it stops, the head, a transmission gate under VBP and a foot
+* under the rppd resistor all open, so VBP and VTH keep their levels through
+* precharge and the branch restarts settled at the clock edge.
 Xbias_head bias_source BIAS_OFF VPWR VPWR sg13_lv_pmos w=1u l=0.13u
 Xbias_diode VBP VBP bias_source VPWR sg13_lv_pmos w=1u l=0.5u
-Xbias_resistor VBP VTH VSS rhigh w=0.5u l=16u
-Xbias_threshold VTH VSS VSS rppd w=0.5u l=11.4u
-* 64 um^2 MIM holds VTH against the kick of both tails waking
+Xbias_link_p bias_top BIAS_OFF VBP VPWR sg13_lv_pmos w=1u l=0.13u
+Xbias_link_n bias_top BIAS_ON VBP VSS sg13_lv_nmos w=1u l=0.13u
+Xbias_resistor bias_top VTH VSS rhigh w=0.5u l=16u
+Xbias_threshold VTH bias_bottom VSS rppd w=0.5u l=11.4u
+Xbias_foot bias_bottom BIAS_ON VSS VSS sg13_lv_nmos w=2u l=0.13u
+* 64 um^2 MIM holds VTH through precharge
 Xthreshold_hold VTH VSS cap_cmim w=8u l=8u
-Xbias_reset VBP BIAS_OFF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xbias_on_p BIAS_ON BIAS_OFF VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xbias_on_n BIAS_ON BIAS_OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * delay the sampling
 * The held nodes are joined to their amplifier and bias sides only late in
@@ -66,40 +59,77 @@ Xbias_off_sample_n BIAS_OFF SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 Xbias_sample VBP SAMPLE VHOLD VSS sg13_lv_nmos w=0.3u l=0.13u
 Xbias_hold VPWR VHOLD cap_cmim w=4u l=4u
 
+* detect a clock stop
+* stop_ramp climbs through the 0.15/3.5 PMOS while CLK is low and crosses the
+* inverter about 2.3 ns after the falling edge at ff_hot and 4 ns at ss_hot,
+* so STOP rises only in a low phase longer than the 2 ns precharge. The long
+* first inverter limits its crowbar current on the slow ramp.
+Xstop_charge stop_ramp CLK VPWR VPWR sg13_lv_pmos w=0.15u l=3.5u
+Xstop_clear stop_ramp CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+Xstop_inv1_p running stop_ramp VPWR VPWR sg13_lv_pmos w=0.15u l=0.5u
+Xstop_inv1_n running stop_ramp VSS VSS sg13_lv_nmos w=0.15u l=0.5u
+Xstop_inv2_p STOP running VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xstop_inv2_n STOP running VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* G preset level
+* A copy of the reference (five return outputs and four floors) runs into
+* a diode at the mirror input's current density, eleven times its width, so
+* the mirror input carries about a twelfth of the reference at VPRE and the
+* mirror output, at a gain of 4, a third of it. It runs in evaluation too,
+* so VPRE is ready when CLK falls, and stops with STOP.
+Xgen_out0 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xgen_out1 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xgen_out2 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xgen_out3 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xgen_out4 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+Xgen_floor0 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_floor1 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_floor2 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_floor3 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_switch VPRE STOP gen_feed VPWR sg13_lv_pmos w=1u l=0.13u
+Xgen_diode VPRE VPRE VSS VSS sg13_lv_nmos w=16u l=0.26u
+
 * preset and clocked foot
 * 2 um discharges the 100 fF foot line in the precharge phase
 Xfoot_preset FOOT PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u
 * 4 um, wide so the clocked foot takes little of the foot headroom
 Xclocked_foot FOOT CLK MI VSS sg13_lv_nmos w=4u l=0.13u
+* half-size dummy on CLKB, drain and source on MI, takes back the clocked
+* foot's overlap charge at the edge
+Xfoot_dummy MI CLKB MI VSS sg13_lv_nmos w=2u l=0.13u
 Xmi_preset MI PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * regulate MI
 * PMOS pair, because its gates work near VSS. MI is held at VTH, so the
-* mirror input works with 60 mV across it and a full match leaves G low.
-* The 12/0.5 tail mirrors the bias twelve times, about 90 uA at ss_hot, which
-* lifts G by 0.4 V within 0.3 ns. Its switch opens while CLK is low.
-Xtail_main_source tail_main_source VBP VPWR VPWR sg13_lv_pmos w=12u l=0.5u
-Xtail_main_switch tail_main CLKB tail_main_source VPWR sg13_lv_pmos w=2u l=0.13u
-* 9.6/0.5 pair devices stay in weak inversion, so 50 mV on MI steers most of
-* the tail, and give about 1.4 mV of offset
+* mirror input works with 60 mV across it and a full match pulls G down.
+* The 6/0.5 tail mirrors the bias six times. Its switch sits at the source,
+* so no node charged to VPWR in precharge empties into the pair at the edge.
+Xtail_main_switch tail_main_source CLKB VPWR VPWR sg13_lv_pmos w=2u l=0.13u
+Xtail_main_source tail_main VBP tail_main_source VPWR sg13_lv_pmos w=12u l=0.5u
 Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
-* 8/0.5 loads hold pair_main low at the fast corner's tail current, so the
-* MI-side device stays saturated, and add about 1 mV of offset
-Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
-Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=8u l=0.5u
+* 4/0.26 loads hold pair_main low enough for the MI-side device, with a
+* quarter of the old loads' gate area
+Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=4u l=0.26u
+Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=4u l=0.26u
 * G diode takes the amplifier current, so the loop has one slow pole at FOOT.
 Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
-* 1 um reset clears G quickly when CLK falls, so X recovers in precharge
-Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=1u l=0.13u
+* join G to VPRE in precharge
+Xgate_preset G PRESET VPRE VSS sg13_lv_nmos w=1u l=0.13u
 
 * cascode current mirror
-* 2/0.26 input and output, twins, small so the amplifier lifts G quickly
+* 2/0.26 input and four such outputs, a gain of 4 toward X
 Xmirror_in MI G VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xmirror_out mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out0 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out1 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out2 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out3 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+* foot of the outputs, open only in a clock stop, so nothing flows from X
+* while G sits at VPRE. Clocked, it let mirror_source float up in precharge
+* and its fall at the edge pulled G down through the output gates.
+Xmirror_foot mirror_source running VSS VSS sg13_lv_nmos w=8u l=0.13u
 * gate at VDD, so mirror_drain rests one threshold below VDD in precharge
-* 1 um cascode, a small drain on X
-Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=1u l=0.13u
+Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=2u l=0.13u
 
 * replica bank
 * 80 off compare branches, one full-match row of leakage
@@ -292,9 +322,16 @@ Xreplica_gate_diode RGA RG VSS VSS sg13_lv_nmos w=1u l=0.26u
 * 2/0.26 devices, the main mirror's twins. Input and outputs run through
 * precharge too, so no node of the chain is reset in a cycle.
 Xreplica_in RMI RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-* two outputs: a gain of 2 toward the reference
+* eight outputs: a gain of 8 toward the reference, four times the gain-1
+* reference, to match the mirror gain of 4
 Xreplica_out0 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_out1 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out2 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out3 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out4 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out5 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out6 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out7 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_cascode return_gate VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 
 * PMOS return mirror
@@ -314,7 +351,10 @@ Xreturn_out4 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 * X is held at VPWR in precharge, so no current flows then. 0.8/2, four
 * times the area of a 0.4/1 device at the same ratio: the floors set most of
 * the MARGIN ratio's spread, which this cuts to about a third.
-Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xfloor0 reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xfloor1 reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xfloor2 reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xfloor3 reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 * always-on series device, the twin of the MARGIN switch
 Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 
@@ -325,7 +365,10 @@ Xmargin_out1 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out2 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out3 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out4 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xmargin_floor0 margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xmargin_floor1 margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xmargin_floor2 margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xmargin_floor3 margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 Xmargin_switch X MARGIN_B margin_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_p MARGIN_B MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_n MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u

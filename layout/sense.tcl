@@ -13,19 +13,34 @@ cd $build
 # which are placed in common centroid with a dummy at each end of the row.
 set devices {
     {Xml_precharge        p     1    0.13 1 -              logic_p      ML              CLK          VPWR}
-    {Xdelay1_p            p     0.3  0.13 1 -              logic_p      clk_delay1      CLK          VPWR}
-    {Xdelay1_n            n     0.3  0.13 1 -              logic_n      clk_delay1      CLK          VSS}
-    {Xdelay2_p            p     0.6  0.13 1 -              logic_p      clk_delay2      clk_delay1   VPWR}
-    {Xdelay2_n            n     0.15 0.13 1 -              logic_n      clk_delay2      clk_delay1   VSS}
-    {Xpreset_clock_p      p     0.6  0.13 1 -              logic_p      PRESET          CLK          VPWR}
-    {Xpreset_delay_p      p     0.6  0.13 1 -              logic_p      PRESET          clk_delay2   VPWR}
-    {Xpreset_clock_n      n     1.2  0.13 1 -              logic_n      PRESET          CLK          preset_stack}
-    {Xpreset_delay_n      n     1.2  0.13 1 -              logic_n      preset_stack    clk_delay2   VSS}
+    {Xpreset_p            p     1    0.13 1 -              logic_p      PRESET          CLK          VPWR}
+    {Xpreset_n            n     2    0.13 2 -              logic_n      PRESET          CLK          VSS}
     {Xbias_head           p     1    0.13 1 -              logic_p      bias_source     BIAS_OFF     VPWR}
     {Xbias_diode          p     1    0.5  1 -              logic_p      VBP             VBP          bias_source}
-    {Xbias_resistor       rhigh 0.5  16   1 -              bias         VBP             -            VTH}
-    {Xbias_threshold      rppd  0.5  11.4 1 -              bias         VTH             -            VSS}
-    {Xbias_reset          n     0.3  0.13 1 -              bias         VBP             BIAS_OFF     VSS}
+    {Xbias_link_p         p     1    0.13 1 -              logic_p      bias_top        BIAS_OFF     VBP}
+    {Xbias_link_n         n     1    0.13 1 -              bias         bias_top        BIAS_ON      VBP}
+    {Xbias_resistor       rhigh 0.5  16   1 -              bias         bias_top        -            VTH}
+    {Xbias_threshold      rppd  0.5  11.4 1 -              bias         VTH             -            bias_bottom}
+    {Xbias_foot           n     2    0.13 2 -              bias         bias_bottom     BIAS_ON      VSS}
+    {Xbias_on_p           p     0.3  0.13 1 -              logic_p      BIAS_ON         BIAS_OFF     VPWR}
+    {Xbias_on_n           n     0.15 0.13 1 -              logic_n      BIAS_ON         BIAS_OFF     VSS}
+    {Xstop_charge         p     0.15 3.5  1 -              logic_p      stop_ramp       CLK          VPWR}
+    {Xstop_clear          n     0.3  0.13 1 -              logic_n      stop_ramp       CLK          VSS}
+    {Xstop_inv1_p         p     0.15 0.5  1 -              logic_p      running         stop_ramp    VPWR}
+    {Xstop_inv1_n         n     0.15 0.5  1 -              logic_n      running         stop_ramp    VSS}
+    {Xstop_inv2_p         p     0.3  0.13 1 -              logic_p      STOP            running      VPWR}
+    {Xstop_inv2_n         n     0.15 0.13 1 -              logic_n      STOP            running      VSS}
+    {Xgen_out0            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
+    {Xgen_out1            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
+    {Xgen_out2            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
+    {Xgen_out3            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
+    {Xgen_out4            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
+    {Xgen_floor0          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
+    {Xgen_floor1          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
+    {Xgen_floor2          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
+    {Xgen_floor3          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
+    {Xgen_switch          p     1    0.13 1 -              logic_p      VPRE            STOP         gen_feed}
+    {Xgen_diode           n     16   0.26 16 -              main         VPRE            VPRE         VSS}
     {Xbias_off_clock_p    p     0.3  0.13 1 -              logic_p      bias_off_stack  CLK          VPWR}
     {Xbias_off_sample_p   p     0.3  0.13 1 -              logic_p      BIAS_OFF        SAMPLE       bias_off_stack}
     {Xbias_off_clock_n    n     0.15 0.13 1 -              logic_n      BIAS_OFF        CLK          VSS}
@@ -39,18 +54,23 @@ set devices {
     {Xthreshold_hold      c     8    8    1 -              caps         VTH             -            VSS}
     {Xfoot_preset         n     2    0.13 2 -              main         FOOT            PRESET       VSS}
     {Xclocked_foot        n     4    0.13 4 -              main         FOOT            CLK          MI}
+    {Xfoot_dummy          n     2    0.13 2 -              main         MI              CLKB         MI}
     {Xmi_preset           n     0.5  0.13 1 -              main         MI              PRESET       VSS}
-    {Xtail_main_source    p     12   0.5  6 -              pair_main    tail_main_source VBP         VPWR}
-    {Xtail_main_switch    p     2    0.13 2 -              pair_main    tail_main       CLKB         tail_main_source}
+    {Xtail_main_switch    p     2    0.13 2 -              pair_main    tail_main_source CLKB         VPWR}
+    {Xtail_main_source    p     12   0.5  6 -              pair_main    tail_main       VBP          tail_main_source}
     {Xpair_main_mi        p     9.6  0.5  1 pair_main      pair_main    pair_main       MI           tail_main}
     {Xpair_main_ref       p     9.6  0.5  1 pair_main      pair_main    G               VTH          tail_main}
-    {Xload_main_diode     n     8    0.5  4 -              loads        pair_main       pair_main    VSS}
-    {Xload_main_out       n     8    0.5  4 -              loads        G               pair_main    VSS}
+    {Xload_main_diode     n     4    0.26 2 -              loads        pair_main       pair_main    VSS}
+    {Xload_main_out       n     4    0.26 2 -              loads        G               pair_main    VSS}
     {Xgate_diode          n     1    0.26 1 -              main         G               G            VSS}
-    {Xgate_reset          n     1    0.13 1 -              main         G               PRESET       VSS}
+    {Xgate_preset         n     1    0.13 1 -              main         G               PRESET       VPRE}
     {Xmirror_in           n     2    0.26 1 mirror_main    main         MI              G            VSS}
-    {Xmirror_out          n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
-    {Xmirror_cascode      n     1    0.13 1 -              main         X               VPWR         mirror_drain}
+    {Xmirror_out0         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_out1         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_out2         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_out3         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_foot         n     8    0.13 4 -              main         mirror_source   running         VSS}
+    {Xmirror_cascode      n     2    0.13 2 -              main         X               VPWR         mirror_drain}
     {Xreplica_foot        n     4    0.13 4 -              replica      RFOOT           VPWR         RMI}
     {Xtail_replica_source p     0.5  0.5  1 -              pair_replica tail_replica_source VHOLD    VPWR}
     {Xtail_replica_switch p     1    0.13 1 -              pair_replica tail_replica    BIAS_OFF     tail_replica_source}
@@ -64,6 +84,12 @@ set devices {
     {Xreplica_in          n     2    0.26 1 mirror_replica replica      RMI             RG           VSS}
     {Xreplica_out0        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_out1        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out2        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out3        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out4        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out5        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out6        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out7        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_cascode     n     2    0.13 2 -              replica      return_gate     VPWR         replica_drain}
     {Xreturn_diode        p     2    1    1 mirror_return  return       return_gate     return_gate  VPWR}
     {Xreturn_hold         c     8    8    1 -              caps         VPWR            -            return_gate}
@@ -72,14 +98,20 @@ set devices {
     {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
-    {Xfloor               p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
+    {Xfloor0              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
+    {Xfloor1              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
+    {Xfloor2              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
+    {Xfloor3              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
     {Xreturn_series       p     0.3  0.13 1 -              logic_p      X               VSS          reference_drain}
     {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
-    {Xmargin_floor        p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor0       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor1       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor2       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor3       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
     {Xmargin_switch       p     0.3  0.13 1 -              logic_p      X               MARGIN_B     margin_drain}
     {Xmargin_inv_p        p     0.3  0.13 1 -              logic_p      MARGIN_B        MARGIN       VPWR}
     {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}
@@ -119,11 +151,15 @@ set row_orders {
 set logic_rows {logic_p logic_n}
 set logic_columns {
     {Xml_precharge}                               {}
-    {Xdelay1_p}                                   {Xdelay1_n}
-    {Xdelay2_p}                                   {Xdelay2_n}
-    {Xpreset_delay_p}                             {Xpreset_delay_n}
-    {Xpreset_clock_p}                             {Xpreset_clock_n}
+    {Xpreset_p}                                   {Xpreset_n}
+    {Xstop_charge}                                {Xstop_clear}
+    {Xstop_inv1_p}                                {Xstop_inv1_n}
+    {Xstop_inv2_p}                                {Xstop_inv2_n}
+    {Xgen_switch Xgen_floor0 Xgen_floor1}         {}
+    {Xgen_floor2 Xgen_floor3}                     {}
     {Xbias_diode Xbias_head Xsample_delay1_p}     {Xsample_delay1_n}
+    {Xbias_link_p}                                {}
+    {Xbias_on_p}                                  {Xbias_on_n}
     {Xsample_delay2_p}                            {Xsample_delay2_n}
     {Xbias_off_clock_p}                           {Xbias_off_clock_n}
     {Xbias_off_sample_p}                          {Xbias_off_sample_n}
@@ -132,13 +168,15 @@ set logic_columns {
     {Xx_precharge}                                {Xx_hold}
     {Xmiss_x_p}                                   {Xmiss_x_n}
     {Xmiss_clock_p}                               {Xmiss_clock_n}
-    {Xmargin_floor Xfloor}                        {}
+    {Xmargin_floor0 Xmargin_floor1 Xfloor0}       {}
+    {Xmargin_floor2 Xmargin_floor3 Xfloor1}       {}
+    {Xfloor2 Xfloor3}                             {}
 }
 
 # Devices drawn with drain and source exchanged, so that a drain sits next to
 # the gate or stack it feeds, or takes the inner fingers of a folded device
 set swapped {
-    Xdelay1_p Xdelay1_n Xdelay2_p Xdelay2_n Xpreset_delay_p Xpreset_delay_n Xpreset_clock_n
+    Xstop_charge Xstop_clear Xstop_inv1_p Xstop_inv1_n Xstop_inv2_p Xstop_inv2_n
     Xsample_delay1_p Xsample_delay1_n Xsample_delay2_p Xsample_delay2_n
     Xbias_off_clock_p Xbias_off_clock_n Xbias_off_sample_p Xmargin_inv_p Xmargin_inv_n
     Xmargin_switch Xmiss_x_p Xload_main_out
@@ -147,7 +185,7 @@ set swapped {
 # Nets that get their trunks first and the tracks next to their rows, since
 # every femtofarad on them slows the delay chain or the comparison
 set tight_nets {
-    clk_delay1 clk_delay2 preset_stack sample_delay_b bias_off_stack miss_stack MARGIN_B
+    sample_delay_b bias_off_stack miss_stack MARGIN_B
     G X MI PRESET MISS
 }
 
