@@ -381,3 +381,56 @@ idle sequencer's share of the power at tt fell from 0.008 mW to 2.4 nW. VSEQ
 droops to 0.999 V at ss_hot and 1.196 V at ff_hot at the clock edges through
 the test; the sequencer's flow times it at the nominal supply with a 5 %
 derate, so the droop is covered only by the self-test on transistors.
+
+Halved input pair
+-----------------
+
+The main pair was cut to 4.8/0.5 to take drain capacitance off G. At the
+tail current it then left weak inversion, and with MI 0.15 V above VTH the
+MI-side device still carried about 30 % of the tail at ss_hot, which the load
+mirror took back out of G. The far-end miss took 1.827 ns (miss_delay bench,
+ss_hot, drawn). The 9.6/0.5 pair is kept. A 19.2/0.5 pair was no better
+(1.868 ns, same bench), because its drains add more to G than its steering
+gains.
+
+Six-times tail
+--------------
+
+A 6/0.5 tail, half the old one, gave only 27 uA at ss_hot, and about 10 uA of
+it reached G, whose load is about 50 fF with the gain of 4. G rose at
+0.2 V/ns and the far-end miss took 1.907 ns (miss_delay bench, ss_hot,
+drawn). The tail is back at 12/0.5, which gives 1.710 ns.
+
+Narrow mirror
+-------------
+
+A 1/0.26 mirror input with four 1/0.26 outputs halves the gate load on G, but
+G must then rise further to carry the branch at VTH, and the outputs sink
+less from X. The far-end miss took 1.821 ns against 1.710 ns with 2/0.26
+devices (miss_delay bench, ss_hot, drawn). The 2/0.26 devices are kept, which
+also keeps the headroom bench's one-finger observer at half the mirror input.
+
+Clocked foot under the mirror outputs
+-------------------------------------
+
+With the outputs' foot on CLK, mirror_source floated up to 0.11 to 0.14 V in
+precharge, and its fall at the clock edge pulled G and VPRE down by about
+50 mV through the output gates, on top of the amplifier's own pull-down. The
+foot now takes the running signal of the stop detector, so it opens only in
+a clock stop. The far-end miss moved from 1.710 to 1.724 ns (miss_delay
+bench, ss_hot, drawn), within the run-to-run spread of the layout, and the
+outputs now conduct about a third of the reference through X's precharge
+device in each precharge phase.
+
+Far-end miss still over its limit
+---------------------------------
+
+With G preset to VPRE, the quiet edge and the gain of 4, the far-end miss at
+ss_hot is 1.72 ns on the drawn core, against 1.2 ns. The amplifier lifts G at
+about 0.25 V/ns: the 9.6/0.5 pair sits in moderate inversion at the tail
+current, so even with MI 0.1 V above VTH a third of the tail returns through
+the load mirror, and G carries about 50 fF (13.7 fF of it wire, five mirror
+gates). FOOT reaches 60 mV 0.55 ns after the clock, X starts to fall about
+1 ns after it, and X takes 0.4 ns from there to half supply. A faster loop
+needs either much less capacitance on G or an amplifier that steers its
+whole tail with tens of millivolts on MI.

@@ -27,19 +27,35 @@ is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 
 ## Sense amplifier
 
-While CLK is low, ML is precharged, X is held at VPWR and PRESET holds FOOT,
-the mirror input MI and the mirror gate G at VSS. PRESET is released about
-0.3 ns after the clock rises at ss_hot (0.13 ns at ff_hot), once the tail
-current and the clocked foot's channel charge have settled. A PMOS pair then
-holds MI at a threshold VTH of about 40 to 60 mV, taken from an rppd resistor
-under the rhigh bias resistor, and drives G. A full match leaves MI under VTH
-and G low. A differing bit charges FOOT above VTH, the amplifier lifts G, and
-the cascode mirror copies the branch current into X at a gain of one.
+While CLK is low, ML is precharged, X is held at VPWR, PRESET holds FOOT and
+the mirror input MI at VSS, and G is joined to VPRE, the level at which the
+mirror input carries about a twelfth of the reference. VPRE comes from a copy
+of the reference run into a 16/0.26 diode, so it tracks the corner (about
+0.28 V at ss_hot and 0.20 V at ff_hot). PRESET is the inverted clock, so FOOT,
+MI and G are released with the clock edge. A PMOS pair then holds MI at a
+threshold VTH of about 40 to 60 mV, taken from an rppd resistor under the
+rhigh bias resistor, and drives G. A full match leaves MI under VTH, and the
+pair pulls G down from VPRE. A differing bit charges FOOT above VTH, the
+amplifier lifts G, and the cascode mirror copies the branch current into X at
+a gain of four.
+
+The clock edge is kept quiet in a full match. The bias branch is opened at
+both ends and under VBP in precharge, so VBP and VTH keep their levels and the
+branch restarts settled. The tail's switch sits at its source, so no node
+charged to VPWR empties into the pair. A half-size dummy on CLKB beside the
+clocked foot takes back the foot's overlap charge.
+
+A slow ramp detects a clock stop: STOP rises once CLK has been low for about
+2.3 ns at ff_hot (4 ns at ss_hot), longer than the precharge phase. STOP
+turns off the VPRE generator and opens the foot under the mirror outputs, so
+in a clock stop G and VPRE decay through their diodes and nothing is drawn
+from the supply. The first cycle after a stop runs with G below VPRE.
 
 The reference into X is the sum of two parts. The replica part copies a bank
 of 80 off compare branches, one full match of leakage, through a replica
-amplifier regulated to the same VTH, a replica mirror of gain two and a PMOS
-return mirror of gain five, so it is ten full-match leakages. The floor part
+amplifier regulated to the same VTH, a replica mirror of gain eight and a PMOS
+return mirror of gain five, so it is forty full-match leakages, four times the
+gain-one reference, to match the main mirror's gain. The floor part
 is a small PMOS biased from the held tail bias VHOLD, and it keeps the
 reference up at the slow corner where leakage is smallest. The replica gate
 RG and VHOLD are sampled late in each evaluation and held on MIM capacitors
@@ -49,10 +65,14 @@ so it falls as soon as the clock does.
 
 | Device | Size | Reason |
 |---|---|---|
-| main tail | 12/0.5 PMOS from the 1/0.5 bias diode | about 90 uA at ss_hot, so G can rise within the evaluation |
-| main pair | 9.6/0.5 PMOS | weak inversion, about 1.4 mV of offset |
-| pair loads | 8/0.5 NMOS | keep the MI-side device saturated at ff_hot |
-| mirror | 2/0.26 input and output, 1 um cascode | gain of one, small gate load on G |
+| main tail | 12/0.5 PMOS from the 1/0.5 bias diode, 2 um switch at its source | about 55 uA at ss_hot, no burst at the clock edge |
+| main pair | 9.6/0.5 PMOS | steers most of the tail, about 1.4 mV of offset |
+| pair loads | 4/0.26 NMOS | keep the MI-side device saturated, a quarter of the old gate area |
+| mirror | 2/0.26 input, four 2/0.26 outputs, 2 um cascode | gain of four toward X |
+| output foot | 8/0.13 NMOS on the running signal | cuts the outputs' path only in a clock stop |
+| VPRE generator | five 2/1 return outputs and four 0.8/2 floors into a 16/0.26 diode | a copy of the reference at the mirror input's density |
+| clocked foot dummy | 2/0.13 NMOS on CLKB, drain and source on MI | cancels the foot's overlap charge |
+| stop detector | 0.15/3.5 PMOS ramp, 0.15/0.5 inverter | STOP only in a low phase longer than precharge |
 | replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
 | return mirror | 2/1 PMOS, five outputs | reference at ten full-match leakages |
 | bias floors | 0.8/2 PMOS from VHOLD | area for the MARGIN ratio's spread |
@@ -108,14 +128,14 @@ generators, with explicit wires and no router. The mirror, the amplifier
 pairs, the replica mirror and the return-mirror outputs are placed in common
 centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
-directly above their NMOS, and the trunks of the delay chain and of G, X, MI,
-PRESET and MISS are placed first, next to their rows. The cell is
+directly above their NMOS, and the trunks of G, X, MI, PRESET and MISS are
+placed first, next to their rows. The cell is
 41.2 × 114.1 um (4,711 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
-the kit's deck, LVS against cells/sense.spice (237 devices), and the
+the kit's deck, LVS against cells/sense.spice (269 devices), and the
 discrimination bench on the extracted netlist with its own rows. It ends
 SIGNOFF PASS, with a branch ratio of 9.8 at ss_hot and a leakage ratio of
 4.4 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
@@ -124,11 +144,11 @@ speed is listed below (extracted netlist of that run).
 
 | Net | Wire (fF) | Net | Wire (fF) |
 |---|---|---|---|
-| G | 9.4 | clk_delay1 | 3.2 |
-| MI | 8.4 | clk_delay2 | 3.5 |
-| PRESET | 6.6 | sample_delay_b | 3.3 |
-| X | 6.0 | miss_stack | 2.4 |
-| MISS | 4.3 | MARGIN_B | 2.9 |
+| G | 13.7 | VPRE | 24.3 |
+| MI | 12.3 | stop_ramp | 6.0 |
+| PRESET | 6.6 | sample_delay_b | 3.4 |
+| X | 6.3 | miss_stack | 2.4 |
+| MISS | 3.9 | MARGIN_B | 2.7 |
 
 `make rules` measures two kit rules that the KLayout deck leaves to the
 designer: every part of an N+ area outside a well lies within 20 um of a
