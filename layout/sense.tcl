@@ -17,7 +17,7 @@ set devices {
     {Xpreset_n            n     2    0.13 2 -              logic_n      PRESET          CLK          VSS}
     {Xbias_head           p     1    0.13 1 -              logic_p      bias_source     BIAS_OFF     VPWR}
     {Xbias_diode          p     1    0.5  1 -              logic_p      VBP             VBP          bias_source}
-    {Xbias_link_p         p     1    0.13 1 -              logic_p      bias_top        BIAS_OFF     VBP}
+    {Xbias_link_p         p     1    0.13 1 -              floors      bias_top        BIAS_OFF     VBP}
     {Xbias_link_n         n     1    0.13 1 -              bias         bias_top        BIAS_ON      VBP}
     {Xbias_resistor       rhigh 0.5  16   1 -              bias         bias_top        -            VTH}
     {Xbias_threshold      rppd  0.5  11.4 1 -              bias         VTH             -            bias_bottom}
@@ -30,17 +30,17 @@ set devices {
     {Xstop_inv1_n         n     0.15 0.5  1 -              logic_n      running         stop_ramp    VSS}
     {Xstop_inv2_p         p     0.3  0.13 1 -              logic_p      STOP            running      VPWR}
     {Xstop_inv2_n         n     0.15 0.13 1 -              logic_n      STOP            running      VSS}
-    {Xgen_out0            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
-    {Xgen_out1            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
-    {Xgen_out2            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
-    {Xgen_out3            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
-    {Xgen_out4            p     2    1    1 mirror_return  return       gen_feed        return_gate  VPWR}
-    {Xgen_floor0          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
-    {Xgen_floor1          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
-    {Xgen_floor2          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
-    {Xgen_floor3          p     0.8  2    1 -              logic_p      gen_feed        VHOLD        VPWR}
-    {Xgen_switch          p     1    0.13 1 -              logic_p      VPRE            STOP         gen_feed}
-    {Xgen_diode           n     16   0.26 16 -              main         VPRE            VPRE         VSS}
+    {Xgen_out0            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
+    {Xgen_out1            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
+    {Xgen_out2            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
+    {Xgen_out3            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
+    {Xgen_out4            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
+    {Xgen_floor0          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
+    {Xgen_floor1          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
+    {Xgen_floor2          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
+    {Xgen_floor3          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
+    {Xgen_switch          p     1    0.13 1 -              generator      VPRE            STOP         gen_feed}
+    {Xgen_diode           n     16   0.26 16 -              loads         VPRE            VPRE         VSS}
     {Xbias_off_clock_p    p     0.3  0.13 1 -              logic_p      bias_off_stack  CLK          VPWR}
     {Xbias_off_sample_p   p     0.3  0.13 1 -              logic_p      BIAS_OFF        SAMPLE       bias_off_stack}
     {Xbias_off_clock_n    n     0.15 0.13 1 -              logic_n      BIAS_OFF        CLK          VSS}
@@ -98,20 +98,20 @@ set devices {
     {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
-    {Xfloor0              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
-    {Xfloor1              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
-    {Xfloor2              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
-    {Xfloor3              p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
+    {Xfloor0              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
+    {Xfloor1              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
+    {Xfloor2              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
+    {Xfloor3              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
     {Xreturn_series       p     0.3  0.13 1 -              logic_p      X               VSS          reference_drain}
     {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
-    {Xmargin_floor0       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
-    {Xmargin_floor1       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
-    {Xmargin_floor2       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
-    {Xmargin_floor3       p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor0       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor1       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor2       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor3       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
     {Xmargin_switch       p     0.3  0.13 1 -              logic_p      X               MARGIN_B     margin_drain}
     {Xmargin_inv_p        p     0.3  0.13 1 -              logic_p      MARGIN_B        MARGIN       VPWR}
     {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}
@@ -139,7 +139,7 @@ set groups {
 set bank {count 80 per_row 16 w 0.5 l 0.13 columns {VPWR . RFOOT} gates {VSS VPWR}}
 
 # Rows from the bottom up, after the bank rows
-set rows {replica n pair_replica p loads n pair_main p main n logic_n n logic_p p return p return_mirror p bias n}
+set rows {replica n pair_replica p loads n pair_main p main n logic_n n logic_p p floors p generator p return p return_mirror p bias n}
 
 # Item order of rows that differs from the device table
 set row_orders {
@@ -155,10 +155,7 @@ set logic_columns {
     {Xstop_charge}                                {Xstop_clear}
     {Xstop_inv1_p}                                {Xstop_inv1_n}
     {Xstop_inv2_p}                                {Xstop_inv2_n}
-    {Xgen_switch Xgen_floor0 Xgen_floor1}         {}
-    {Xgen_floor2 Xgen_floor3}                     {}
     {Xbias_diode Xbias_head Xsample_delay1_p}     {Xsample_delay1_n}
-    {Xbias_link_p}                                {}
     {Xbias_on_p}                                  {Xbias_on_n}
     {Xsample_delay2_p}                            {Xsample_delay2_n}
     {Xbias_off_clock_p}                           {Xbias_off_clock_n}
@@ -168,9 +165,6 @@ set logic_columns {
     {Xx_precharge}                                {Xx_hold}
     {Xmiss_x_p}                                   {Xmiss_x_n}
     {Xmiss_clock_p}                               {Xmiss_clock_n}
-    {Xmargin_floor0 Xmargin_floor1 Xfloor0}       {}
-    {Xmargin_floor2 Xmargin_floor3 Xfloor1}       {}
-    {Xfloor2 Xfloor3}                             {}
 }
 
 # Devices drawn with drain and source exchanged, so that a drain sits next to
