@@ -61,9 +61,10 @@ Xbias_hold VPWR VHOLD cap_cmim w=4u l=4u
 
 * detect a clock stop
 * stop_ramp climbs through the 0.15/3.5 PMOS while CLK is low and crosses the
-* inverter about 2.3 ns after the falling edge at ff_hot and 4 ns at ss_hot,
-* so STOP rises only in a low phase longer than the 2 ns precharge. The long
-* first inverter limits its crowbar current on the slow ramp.
+* inverter some 2.5 ns after the falling edge at ff_hot and 4 ns or more at
+* ss_hot (about 6 fF drawn on stop_ramp), so STOP rises only in a low phase
+* longer than the 2 ns precharge. The long first inverter limits its crowbar
+* current on the slow ramp.
 Xstop_charge stop_ramp CLK VPWR VPWR sg13_lv_pmos w=0.15u l=3.5u
 Xstop_clear stop_ramp CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 Xstop_inv1_p running stop_ramp VPWR VPWR sg13_lv_pmos w=0.15u l=0.5u
@@ -73,10 +74,11 @@ Xstop_inv2_n STOP running VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * G preset level
 * A copy of the reference (five return outputs and four floors) runs into
-* a diode at the mirror input's current density, eleven times its width, so
-* the mirror input carries about a twelfth of the reference at VPRE and the
-* mirror output, at a gain of 4, a third of it. It runs in evaluation too,
-* so VPRE is ready when CLK falls, and stops with STOP.
+* a diode of the mirror input's length, eight times its width. With the G
+* diode beside it in precharge, the mirror input carries about an eighth of
+* the reference at VPRE, and the mirror output, at a gain of 4, just under
+* half. It runs in evaluation too, so VPRE is ready when CLK falls, and stops
+* with STOP.
 Xgen_out0 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xgen_out1 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xgen_out2 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u

@@ -17,7 +17,7 @@ set devices {
     {Xpreset_n            n     2    0.13 2 -              logic_n      PRESET          CLK          VSS}
     {Xbias_head           p     1    0.13 1 -              logic_p      bias_source     BIAS_OFF     VPWR}
     {Xbias_diode          p     1    0.5  1 -              logic_p      VBP             VBP          bias_source}
-    {Xbias_link_p         p     1    0.13 1 -              floors      bias_top        BIAS_OFF     VBP}
+    {Xbias_link_p         p     1    0.13 1 -              floors       bias_top        BIAS_OFF     VBP}
     {Xbias_link_n         n     1    0.13 1 -              bias         bias_top        BIAS_ON      VBP}
     {Xbias_resistor       rhigh 0.5  16   1 -              bias         bias_top        -            VTH}
     {Xbias_threshold      rppd  0.5  11.4 1 -              bias         VTH             -            bias_bottom}
@@ -30,17 +30,17 @@ set devices {
     {Xstop_inv1_n         n     0.15 0.5  1 -              logic_n      running         stop_ramp    VSS}
     {Xstop_inv2_p         p     0.3  0.13 1 -              logic_p      STOP            running      VPWR}
     {Xstop_inv2_n         n     0.15 0.13 1 -              logic_n      STOP            running      VSS}
-    {Xgen_out0            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
-    {Xgen_out1            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
-    {Xgen_out2            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
-    {Xgen_out3            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
-    {Xgen_out4            p     2    1    1 -              generator       gen_feed        return_gate  VPWR}
-    {Xgen_floor0          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
-    {Xgen_floor1          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
-    {Xgen_floor2          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
-    {Xgen_floor3          p     0.8  2    1 -              generator      gen_feed        VHOLD        VPWR}
-    {Xgen_switch          p     1    0.13 1 -              generator      VPRE            STOP         gen_feed}
-    {Xgen_diode           n     16   0.26 16 -              loads         VPRE            VPRE         VSS}
+    {Xgen_out0            p     2    1    1 -              generator    gen_feed        return_gate  VPWR}
+    {Xgen_out1            p     2    1    1 -              generator    gen_feed        return_gate  VPWR}
+    {Xgen_out2            p     2    1    1 -              generator    gen_feed        return_gate  VPWR}
+    {Xgen_out3            p     2    1    1 -              generator    gen_feed        return_gate  VPWR}
+    {Xgen_out4            p     2    1    1 -              generator    gen_feed        return_gate  VPWR}
+    {Xgen_floor0          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
+    {Xgen_floor1          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
+    {Xgen_floor2          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
+    {Xgen_floor3          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
+    {Xgen_switch          p     1    0.13 1 -              generator    VPRE            STOP         gen_feed}
+    {Xgen_diode           n     16   0.26 16 -              loads        VPRE            VPRE         VSS}
     {Xbias_off_clock_p    p     0.3  0.13 1 -              logic_p      bias_off_stack  CLK          VPWR}
     {Xbias_off_sample_p   p     0.3  0.13 1 -              logic_p      BIAS_OFF        SAMPLE       bias_off_stack}
     {Xbias_off_clock_n    n     0.15 0.13 1 -              logic_n      BIAS_OFF        CLK          VSS}
@@ -69,10 +69,10 @@ set devices {
     {Xmirror_out1         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
     {Xmirror_out2         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
     {Xmirror_out3         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
-    {Xmirror_foot         n     8    0.13 4 -              main         mirror_source   running         VSS}
+    {Xmirror_foot         n     8    0.13 4 -              main         mirror_source   running      VSS}
     {Xmirror_cascode      n     2    0.13 2 -              main         X               VPWR         mirror_drain}
     {Xreplica_foot        n     4    0.13 4 -              replica      RFOOT           VPWR         RMI}
-    {Xtail_replica_source p     0.5  0.5  1 -              pair_replica tail_replica_source VHOLD    VPWR}
+    {Xtail_replica_source p     0.5  0.5  1 -              pair_replica tail_replica_source VHOLD        VPWR}
     {Xtail_replica_switch p     1    0.13 1 -              pair_replica tail_replica    BIAS_OFF     tail_replica_source}
     {Xpair_replica_mi     p     9.6  0.5  1 pair_replica   pair_replica pair_replica    RMI          tail_replica}
     {Xpair_replica_ref    p     9.6  0.5  1 pair_replica   pair_replica RGA             VTH          tail_replica}
@@ -98,20 +98,20 @@ set devices {
     {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
-    {Xfloor0              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
-    {Xfloor1              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
-    {Xfloor2              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
-    {Xfloor3              p     0.8  2    1 -              floors      reference_drain VHOLD        VPWR}
+    {Xfloor0              p     0.8  2    1 -              floors       reference_drain VHOLD        VPWR}
+    {Xfloor1              p     0.8  2    1 -              floors       reference_drain VHOLD        VPWR}
+    {Xfloor2              p     0.8  2    1 -              floors       reference_drain VHOLD        VPWR}
+    {Xfloor3              p     0.8  2    1 -              floors       reference_drain VHOLD        VPWR}
     {Xreturn_series       p     0.3  0.13 1 -              logic_p      X               VSS          reference_drain}
     {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
-    {Xmargin_floor0       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
-    {Xmargin_floor1       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
-    {Xmargin_floor2       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
-    {Xmargin_floor3       p     0.8  2    1 -              floors      margin_drain    VHOLD        VPWR}
+    {Xmargin_floor0       p     0.8  2    1 -              floors       margin_drain    VHOLD        VPWR}
+    {Xmargin_floor1       p     0.8  2    1 -              floors       margin_drain    VHOLD        VPWR}
+    {Xmargin_floor2       p     0.8  2    1 -              floors       margin_drain    VHOLD        VPWR}
+    {Xmargin_floor3       p     0.8  2    1 -              floors       margin_drain    VHOLD        VPWR}
     {Xmargin_switch       p     0.3  0.13 1 -              logic_p      X               MARGIN_B     margin_drain}
     {Xmargin_inv_p        p     0.3  0.13 1 -              logic_p      MARGIN_B        MARGIN       VPWR}
     {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}
@@ -177,7 +177,7 @@ set swapped {
 }
 
 # Nets that get their trunks first and the tracks next to their rows, since
-# every femtofarad on them slows the delay chain or the comparison
+# every femtofarad on them slows the loop or the comparison
 set tight_nets {
     sample_delay_b bias_off_stack miss_stack MARGIN_B
     G X MI PRESET MISS
