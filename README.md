@@ -29,7 +29,8 @@ is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 
 While CLK is low, ML is precharged, X is held at VPWR, PRESET holds FOOT and
 the mirror input MI at VSS, and G is joined to VPRE, the level at which the
-mirror input carries about a twelfth of the reference. VPRE comes from a copy
+mirror input carries about an eighth of the reference, so the mirror output
+starts at just under half of it. VPRE comes from a copy
 of the reference run into a 16/0.26 diode, so it tracks the corner (about
 0.28 V at ss_hot and 0.20 V at ff_hot). PRESET is the inverted clock, so FOOT,
 MI and G are released with the clock edge. A PMOS pair then holds MI at a
