@@ -131,7 +131,7 @@ centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
 directly above their NMOS, and the trunks of G, X, MI, PRESET and MISS are
 placed first, next to their rows. The cell is
-41.2 × 114.1 um (4,711 um² of drawn area by the LVS report).
+41.2 × 133.7 um (5,519 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
@@ -145,11 +145,11 @@ speed is listed below (extracted netlist of that run).
 
 | Net | Wire (fF) | Net | Wire (fF) |
 |---|---|---|---|
-| G | 13.7 | VPRE | 24.3 |
-| MI | 12.3 | stop_ramp | 6.0 |
-| PRESET | 6.6 | sample_delay_b | 3.4 |
-| X | 6.3 | miss_stack | 2.4 |
-| MISS | 3.9 | MARGIN_B | 2.7 |
+| G | 12.3 | VPRE | 31.9 |
+| MI | 11.0 | stop_ramp | 6.7 |
+| PRESET | 6.0 | sample_delay_b | 3.3 |
+| X | 8.1 | miss_stack | 2.4 |
+| MISS | 4.8 | MARGIN_B | 2.6 |
 
 `make rules` measures two kit rules that the KLayout deck leaves to the
 designer: every part of an N+ area outside a well lies within 20 um of a
