@@ -426,11 +426,12 @@ Far-end miss still over its limit
 ---------------------------------
 
 With G preset to VPRE, the quiet edge and the gain of 4, the far-end miss at
-ss_hot is 1.72 ns on the drawn core, against 1.2 ns. The amplifier lifts G at
-about 0.25 V/ns: the 9.6/0.5 pair sits in moderate inversion at the tail
-current, so even with MI 0.1 V above VTH a third of the tail returns through
-the load mirror, and G carries about 50 fF (13.7 fF of it wire, five mirror
-gates). FOOT reaches 60 mV 0.55 ns after the clock, X starts to fall about
-1 ns after it, and X takes 0.4 ns from there to half supply. A faster loop
-needs either much less capacitance on G or an amplifier that steers its
-whole tail with tens of millivolts on MI.
+ss_hot is 1.565 ns on the drawn core, against 1.2 ns, and the loop speed is
+0.905 ns against 0.3 ns (miss_delay and headroom benches, ss_hot, drawn). The
+amplifier lifts G at about 0.25 V/ns: the 9.6/0.5 pair sits in moderate
+inversion at the tail current, so even with MI 0.1 V above VTH a third of the
+tail returns through the load mirror, and G carries about 50 fF (12.3 fF of
+it wire, five mirror gates). FOOT reaches 60 mV about 0.55 ns after the
+clock, and X starts to fall about 1 ns after it. A faster loop needs either
+much less capacitance on G or an amplifier that steers its whole tail with
+tens of millivolts on MI.
