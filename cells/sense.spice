@@ -60,11 +60,10 @@ Xbias_sample VBP SAMPLE VHOLD VSS sg13_lv_nmos w=0.3u l=0.13u
 Xbias_hold VPWR VHOLD cap_cmim w=4u l=4u
 
 * detect a clock stop
-* stop_ramp climbs through the 0.15/3.5 PMOS while CLK is low and crosses the
-* inverter some 2.5 ns after the falling edge at ff_hot and 4 ns or more at
-* ss_hot (about 6 fF drawn on stop_ramp), so STOP rises only in a low phase
-* longer than the 2 ns precharge. The long first inverter limits its crowbar
-* current on the slow ramp.
+* stop_ramp climbs through the 0.15/3.5 PMOS while CLK is low. As drawn
+* (about 7 fF on stop_ramp), STOP rises 6.2 ns after the falling edge at
+* ff_hot, so never in the 2 ns precharge. The long first inverter limits its
+* crowbar current on the slow ramp.
 Xstop_charge stop_ramp CLK VPWR VPWR sg13_lv_pmos w=0.15u l=3.5u
 Xstop_clear stop_ramp CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 Xstop_inv1_p running stop_ramp VPWR VPWR sg13_lv_pmos w=0.15u l=0.5u

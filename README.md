@@ -46,11 +46,12 @@ branch restarts settled. The tail's switch sits at its source, so no node
 charged to VPWR empties into the pair. A half-size dummy on CLKB beside the
 clocked foot takes back the foot's overlap charge.
 
-A slow ramp detects a clock stop: STOP rises once CLK has been low for about
-2.3 ns at ff_hot (4 ns at ss_hot), longer than the precharge phase. STOP
+A slow ramp detects a clock stop: STOP rises once CLK has been low for
+6.2 ns at ff_hot, far longer than the precharge phase. STOP
 turns off the VPRE generator and opens the foot under the mirror outputs, so
-in a clock stop G and VPRE decay through their diodes and nothing is drawn
-from the supply. The first cycle after a stop runs with G below VPRE.
+in a clock stop G and VPRE decay through their diodes (to 45 mV 19 ns after
+the stop at ff_hot) and nothing is drawn from the supply. The first cycle
+after a stop runs with G below VPRE.
 
 The reference into X is the sum of two parts. The replica part copies a bank
 of 80 off compare branches, one full match of leakage, through a replica
