@@ -435,3 +435,16 @@ it wire, five mirror gates). FOOT reaches 60 mV about 0.55 ns after the
 clock, and X starts to fall about 1 ns after it. A faster loop needs either
 much less capacitance on G or an amplifier that steers its whole tail with
 tens of millivolts on MI.
+
+Held threshold
+--------------
+
+VTH is held on its 64 um^2 MIM while the bias branch is open, but the pairs'
+gates still couple it to the tails. When the tails stop at the falling edge
+VTH drops from about 0.09 V to 0.04 to 0.06 V at ff_hot, and the bias branch
+takes some 0.5 ns of the next evaluation to restore it (noise_margin bench,
+ff_hot, drawn). In the noise case the tail's wake-up then lifts G about 48 mV
+above VPRE some 0.5 ns after the edge, before the load mirror has caught up,
+and X dips to 1.152 V, 0.168 V under VDD, although MISS stays at 0.023 V. A
+larger hold capacitor, or a pair whose tail runs into a dump instead of
+stopping, would keep VTH still.
