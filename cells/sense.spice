@@ -60,10 +60,30 @@ Xbias_off_sample_p BIAS_OFF SAMPLE bias_off_stack VPWR sg13_lv_pmos w=0.3u l=0.1
 Xbias_off_clock_n BIAS_OFF CLK VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 Xbias_off_sample_n BIAS_OFF SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* hold the settled bias
-* The replica tail and the floor take VHOLD, sampled late in evaluation and
-* held on a MIM, so the reference does not follow VBP's rise in each cycle.
-Xbias_sample VBP SAMPLE VHOLD VSS sg13_lv_nmos w=0.3u l=0.13u
+* reference bias
+* A branch of its own makes the floor bias and the cascode gate VCAS. It runs
+* only while CLK is high and leaves both nodes floating on their gates through
+* precharge, so they start each evaluation settled and nothing flows in a
+* clock stop. The sinks keep their gates on VPWR and are switched on the bias
+* side by minimum devices, because a clocked 0.15/8 gate kicks the small bias
+* nodes by more than half a volt at each edge, and a sink channel left on the
+* node takes its charge in precharge.
+Xreference_bias_head reference_bias_source CLKB VPWR VPWR sg13_lv_pmos w=0.5u l=0.13u
+* 0.15/0.6 on a 0.15/8 sink sits within 40 mV of the 1/0.5 bias diode at
+* the hot corners, so the floor is four times the first cut's there
+Xfloor_diode floor_bias floor_bias reference_bias_source VPWR sg13_lv_pmos w=0.15u l=0.6u
+Xfloor_sink_switch floor_bias CLK floor_sink VSS sg13_lv_nmos w=0.15u l=0.13u
+Xfloor_sink floor_sink VPWR VSS VSS sg13_lv_nmos w=0.15u l=8u
+* VCAS sits about 0.7 V under VPWR, so the return outputs keep 0.2 to 0.3 V
+* across them under the cascodes
+Xcascode_diode VCAS VCAS reference_bias_source VPWR sg13_lv_pmos w=0.3u l=1u
+Xcascode_sink_switch VCAS CLK cascode_sink VSS sg13_lv_nmos w=0.15u l=0.13u
+Xcascode_sink cascode_sink VPWR VSS VSS sg13_lv_nmos w=0.15u l=8u
+
+* hold the floor bias
+* The replica tail and the floors take VHOLD, sampled from the settled floor
+* bias late in evaluation and held through precharge.
+Xbias_sample floor_bias SAMPLE VHOLD VSS sg13_lv_nmos w=0.3u l=0.13u
 Xbias_hold VPWR VHOLD cap_cmim w=4u l=4u
 
 * preset and clocked foot
@@ -96,7 +116,11 @@ Xgate_reset G PRESET VSS VSS sg13_lv_nmos w=1u l=0.13u
 * cascode current mirror
 * 2/0.26 input and output, twins, small so the amplifier lifts G quickly
 Xmirror_in MI G VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xmirror_out mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
+* four outputs: a gain of 4 toward X
+Xmirror_out0 mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out1 mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out2 mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out3 mirror_drain G VSS VSS sg13_lv_nmos w=2u l=0.26u
 * gate at VDD, so mirror_drain rests one threshold below VDD in precharge
 * 1 um cascode, a small drain on X
 Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=1u l=0.13u
@@ -292,9 +316,15 @@ Xreplica_gate_diode RGA RG VSS VSS sg13_lv_nmos w=1u l=0.26u
 * 2/0.26 devices, the main mirror's twins. Input and outputs run through
 * precharge too, so no node of the chain is reset in a cycle.
 Xreplica_in RMI RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-* two outputs: a gain of 2 toward the reference
+* eight outputs: a gain of 8 toward the reference
 Xreplica_out0 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_out1 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out2 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out3 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out4 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out5 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out6 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
+Xreplica_out7 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_cascode return_gate VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 
 * PMOS return mirror
@@ -302,7 +332,7 @@ Xreplica_cascode return_gate VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 Xreturn_diode return_gate return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_hold VPWR return_gate cap_cmim w=8u l=8u
 * five copies of the diode: a gain of 5, so the replica part of the reference
-* is ten full-match leakages
+* is forty full-match leakages
 Xreturn_out0 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out1 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out2 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
@@ -310,13 +340,13 @@ Xreturn_out3 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out4 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 * bias floor, a fixed share of the reference
 * It narrows the reference spread at the slow corner, where leakage is
-* smallest, and stays under a third of the reference at the fast corner.
-* X is held at VPWR in precharge, so no current flows then. 0.8/2, four
-* times the area of a 0.4/1 device at the same ratio: the floors set most of
-* the MARGIN ratio's spread, which this cuts to about a third.
-Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
-* always-on series device, the twin of the MARGIN switch
-Xreturn_series X VSS reference_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
+* smallest, and stays under half of the reference at the fast corner.
+* 3.2/2 in four fingers, four times the old 0.8/2 floor, to match the gain
+* of 4. The floors set most of the MARGIN ratio's spread.
+Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=3.2u l=2u
+* The cascode holds reference_drain still while X falls, so the return
+* drains are no load on X.
+Xreturn_cascode X VCAS reference_drain VPWR sg13_lv_pmos w=2u l=0.13u
 
 * MARGIN output
 * an identical second output doubles the reference, floor included
@@ -325,8 +355,14 @@ Xmargin_out1 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out2 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out3 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out4 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
-Xmargin_switch X MARGIN_B margin_drain VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=3.2u l=2u
+Xmargin_cascode X margin_gate margin_drain VPWR sg13_lv_pmos w=2u l=0.13u
+
+* switch the MARGIN cascode gate
+* MARGIN high passes VCAS to the gate, MARGIN low pulls it to VPWR.
+Xmargin_pass_n margin_gate MARGIN VCAS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xmargin_pass_p margin_gate MARGIN_B VCAS VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xmargin_off margin_gate MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_p MARGIN_B MARGIN VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xmargin_inv_n MARGIN_B MARGIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 

@@ -34,7 +34,14 @@ set devices {
     {Xsample_delay1_n     n     0.15 1.8  1 -              logic_n      sample_delay_b  CLK          VSS}
     {Xsample_delay2_p     p     0.3  0.13 1 -              logic_p      SAMPLE          sample_delay_b VPWR}
     {Xsample_delay2_n     n     0.5  0.13 1 -              logic_n      SAMPLE          sample_delay_b VSS}
-    {Xbias_sample         n     0.3  0.13 1 -              bias         VBP             SAMPLE       VHOLD}
+    {Xreference_bias_head p     0.5  0.13 1 -              reference    reference_bias_source CLKB         VPWR}
+    {Xfloor_diode         p     0.15 0.6  1 -              reference    floor_bias      floor_bias   reference_bias_source}
+    {Xfloor_sink_switch   n     0.15 0.13 1 -              logic_n      floor_bias      CLK          floor_sink}
+    {Xfloor_sink          n     0.15 8    1 -              loads        floor_sink      VPWR         VSS}
+    {Xcascode_diode       p     0.3  1    1 -              reference    VCAS            VCAS         reference_bias_source}
+    {Xcascode_sink_switch n     0.15 0.13 1 -              logic_n      VCAS            CLK          cascode_sink}
+    {Xcascode_sink        n     0.15 8    1 -              loads        cascode_sink    VPWR         VSS}
+    {Xbias_sample         n     0.3  0.13 1 -              bias         floor_bias      SAMPLE       VHOLD}
     {Xbias_hold           c     4    4    1 -              caps         VPWR            -            VHOLD}
     {Xthreshold_hold      c     8    8    1 -              caps         VTH             -            VSS}
     {Xfoot_preset         n     2    0.13 2 -              main         FOOT            PRESET       VSS}
@@ -49,7 +56,10 @@ set devices {
     {Xgate_diode          n     1    0.26 1 -              main         G               G            VSS}
     {Xgate_reset          n     1    0.13 1 -              main         G               PRESET       VSS}
     {Xmirror_in           n     2    0.26 1 mirror_main    main         MI              G            VSS}
-    {Xmirror_out          n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
+    {Xmirror_out0         n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
+    {Xmirror_out1         n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
+    {Xmirror_out2         n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
+    {Xmirror_out3         n     2    0.26 1 mirror_main    main         mirror_drain    G            VSS}
     {Xmirror_cascode      n     1    0.13 1 -              main         X               VPWR         mirror_drain}
     {Xreplica_foot        n     4    0.13 4 -              replica      RFOOT           VPWR         RMI}
     {Xtail_replica_source p     0.5  0.5  1 -              pair_replica tail_replica_source VHOLD    VPWR}
@@ -64,6 +74,12 @@ set devices {
     {Xreplica_in          n     2    0.26 1 mirror_replica replica      RMI             RG           VSS}
     {Xreplica_out0        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_out1        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out2        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out3        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out4        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out5        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out6        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
+    {Xreplica_out7        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_cascode     n     2    0.13 2 -              replica      return_gate     VPWR         replica_drain}
     {Xreturn_diode        p     2    1    1 mirror_return  return       return_gate     return_gate  VPWR}
     {Xreturn_hold         c     8    8    1 -              caps         VPWR            -            return_gate}
@@ -72,15 +88,18 @@ set devices {
     {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
-    {Xfloor               p     0.8  2    1 -              logic_p      reference_drain VHOLD        VPWR}
-    {Xreturn_series       p     0.3  0.13 1 -              logic_p      X               VSS          reference_drain}
+    {Xfloor               p     3.2  2    4 -              reference    reference_drain VHOLD        VPWR}
+    {Xreturn_cascode      p     2    0.13 2 -              logic_p      X               VCAS         reference_drain}
     {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
-    {Xmargin_floor        p     0.8  2    1 -              logic_p      margin_drain    VHOLD        VPWR}
-    {Xmargin_switch       p     0.3  0.13 1 -              logic_p      X               MARGIN_B     margin_drain}
+    {Xmargin_floor        p     3.2  2    4 -              reference    margin_drain    VHOLD        VPWR}
+    {Xmargin_cascode      p     2    0.13 2 -              logic_p      X               margin_gate  margin_drain}
+    {Xmargin_pass_n       n     0.15 0.13 1 -              logic_n      margin_gate     MARGIN       VCAS}
+    {Xmargin_pass_p       p     0.3  0.13 1 -              logic_p      margin_gate     MARGIN_B     VCAS}
+    {Xmargin_off          p     0.3  0.13 1 -              logic_p      margin_gate     MARGIN       VPWR}
     {Xmargin_inv_p        p     0.3  0.13 1 -              logic_p      MARGIN_B        MARGIN       VPWR}
     {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}
     {Xx_precharge         p     0.5  0.13 1 -              logic_p      X               CLK          VPWR}
@@ -107,7 +126,7 @@ set groups {
 set bank {count 80 per_row 16 w 0.5 l 0.13 columns {VPWR . RFOOT} gates {VSS VPWR}}
 
 # Rows from the bottom up, after the bank rows
-set rows {replica n pair_replica p loads n pair_main p main n logic_n n logic_p p return p return_mirror p bias n}
+set rows {replica n pair_replica p loads n pair_main p main n logic_n n logic_p p return p return_mirror p reference p bias n}
 
 # Item order of rows that differs from the device table
 set row_orders {
@@ -128,11 +147,12 @@ set logic_columns {
     {Xbias_off_clock_p}                           {Xbias_off_clock_n}
     {Xbias_off_sample_p}                          {Xbias_off_sample_n}
     {Xmargin_inv_p}                               {Xmargin_inv_n}
-    {Xmargin_switch Xreturn_series}               {}
+    {Xmargin_off Xmargin_pass_p}                  {Xmargin_pass_n}
+    {Xmargin_cascode Xreturn_cascode}             {}
+    {}                                            {Xfloor_sink_switch Xcascode_sink_switch}
     {Xx_precharge}                                {Xx_hold}
     {Xmiss_x_p}                                   {Xmiss_x_n}
     {Xmiss_clock_p}                               {Xmiss_clock_n}
-    {Xmargin_floor Xfloor}                        {}
 }
 
 # Devices drawn with drain and source exchanged, so that a drain sits next to
@@ -141,7 +161,7 @@ set swapped {
     Xdelay1_p Xdelay1_n Xdelay2_p Xdelay2_n Xpreset_delay_p Xpreset_delay_n Xpreset_clock_n
     Xsample_delay1_p Xsample_delay1_n Xsample_delay2_p Xsample_delay2_n
     Xbias_off_clock_p Xbias_off_clock_n Xbias_off_sample_p Xmargin_inv_p Xmargin_inv_n
-    Xmargin_switch Xmiss_x_p Xload_main_out
+    Xmiss_x_p Xload_main_out
 }
 
 # Nets that get their trunks first and the tracks next to their rows, since
