@@ -381,3 +381,48 @@ idle sequencer's share of the power at tt fell from 0.008 mW to 2.4 nW. VSEQ
 droops to 0.999 V at ss_hot and 1.196 V at ff_hot at the clock edges through
 the test; the sequencer's flow times it at the nominal supply with a 5 %
 derate, so the droop is covered only by the self-test on transistors.
+
+Clocked sinks in the reference bias
+-----------------------------------
+
+The first reference bias branch switched its two 0.15/8 NMOS sinks with CLK
+on their gates. At ff_hot on the schematic sense (reference bench) the gate
+charge of the long devices kicked the floor bias to 1.87 V and VCAS to 1.06 V
+at each rising edge and pulled both under VSS at each falling edge, and the
+sample window, which outlasts the rising edge of BIAS_OFF by a gate delay,
+carried the low floor bias onto VHOLD, so VHOLD sat at 0.39 V against 0.59 V
+settled. The sinks now keep their gates on VPWR, and minimum NMOS switches on
+CLK join them to the bias nodes.
+
+With the switches at the VSS end of the sinks, the channel of each sink
+stayed on the bias node through precharge and took its charge, so the floor
+bias fell from 0.59 to 0.29 V and VCAS from 0.62 to 0.33 V in every
+precharge at ff_hot. The switches now sit between the bias nodes and the
+sinks. The floor bias still loses about 0.1 V to the sink's drain at each
+rising edge on the drawn sense and recovers within 1 ns, but VHOLD is only
+joined to it late in the evaluation, and it holds within 15 mV of its DC
+value at ss_hot, tt and ff_hot.
+
+Reference devices in the logic rows
+-----------------------------------
+
+The four-finger 3.2/2 floors and the 0.15/8 sinks first went into the logic
+rows, which grew to 58 um, and KLayout found LU.a and LU.b violations in the
+middle of the cell. The floors, the bias diodes and their head now have a row
+of their own (reference), the sinks share the loads row, and the sink switches
+went into the logic row once the loads row reached 40.5 um and the project's
+rule script found four LU.b violations at x = 20.7 um.
+
+Replica tail four times wider
+-----------------------------
+
+In clocked use the held replica gate RG sits well above its DC value
+(0.10 against 0.056 V at ff_hot on the schematic, 0.20 to 0.25 against
+0.042 V at tt drawn), because the replica amplifier drives RG upward through
+the sample window while its diode load is still settling from precharge. A
+2/0.5 replica tail in place of 0.5/0.5 was run once at ff_hot on the
+schematic sense (reference bench): the clocked RG rose to 0.12 V and the DC
+one to 0.075 V, so the replica part moved further from its DC value. A
+replica tail left on through precharge, run once at tt on the extracted
+sense, left the clocked RG at 0.20 to 0.27 V. Neither was kept, and the
+reference_clocked row stays open.

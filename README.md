@@ -34,28 +34,36 @@ current and the clocked foot's channel charge have settled. A PMOS pair then
 holds MI at a threshold VTH of about 40 to 60 mV, taken from an rppd resistor
 under the rhigh bias resistor, and drives G. A full match leaves MI under VTH
 and G low. A differing bit charges FOOT above VTH, the amplifier lifts G, and
-the cascode mirror copies the branch current into X at a gain of one.
+the cascode mirror copies the branch current into X at a gain of four.
 
 The reference into X is the sum of two parts. The replica part copies a bank
 of 80 off compare branches, one full match of leakage, through a replica
-amplifier regulated to the same VTH, a replica mirror of gain two and a PMOS
-return mirror of gain five, so it is ten full-match leakages. The floor part
-is a small PMOS biased from the held tail bias VHOLD, and it keeps the
-reference up at the slow corner where leakage is smallest. The replica gate
-RG and VHOLD are sampled late in each evaluation and held on MIM capacitors
-through precharge. MARGIN switches in a second, identical return output with
-its own floor, so both parts double together. MISS is the NOR of X and CLKB,
-so it falls as soon as the clock does.
+amplifier regulated to the same VTH, a replica mirror of gain eight and a
+PMOS return mirror of gain five, so it is forty full-match leakages, matched
+to the main mirror's gain of four toward X. The floor part is a PMOS biased
+from the held bias VHOLD, and it keeps the reference up at the slow corner
+where leakage is smallest. The return outputs reach X through a PMOS cascode,
+so their drains hold still while X falls. A bias branch of the sense's own
+runs while CLK is high and makes the cascode gate VCAS, about 0.7 V under
+VPWR, and the floor bias, which VHOLD samples late in each evaluation. The
+replica gate RG and VHOLD are held on MIM capacitors through precharge.
+MARGIN switches in a second, identical return output with its own floor and
+cascode, whose gate takes VCAS while MARGIN is high and VPWR while it is low,
+so both parts double together. MISS is the NOR of X and CLKB, so it falls as
+soon as the clock does.
 
 | Device | Size | Reason |
 |---|---|---|
 | main tail | 12/0.5 PMOS from the 1/0.5 bias diode | about 90 uA at ss_hot, so G can rise within the evaluation |
 | main pair | 9.6/0.5 PMOS | weak inversion, about 1.4 mV of offset |
 | pair loads | 8/0.5 NMOS | keep the MI-side device saturated at ff_hot |
-| mirror | 2/0.26 input and output, 1 um cascode | gain of one, small gate load on G |
+| mirror | 2/0.26 input, four 2/0.26 outputs, 1 um cascode | gain of four toward X, so X falls sooner |
 | replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
-| return mirror | 2/1 PMOS, five outputs | reference at ten full-match leakages |
-| bias floors | 0.8/2 PMOS from VHOLD | area for the MARGIN ratio's spread |
+| replica mirror | 2/0.26 NMOS, eight outputs | with the return mirror, forty full-match leakages |
+| return mirror | 2/1 PMOS, five outputs | gain of five into the cascode |
+| reference cascodes | 2/0.13 PMOS, gate at VCAS | return drains off X, outputs kept 0.2 to 0.3 V from VPWR |
+| bias floors | 3.2/2 PMOS in four fingers from VHOLD | four times the first cut, area for the MARGIN ratio's spread |
+| reference bias | 0.15/0.6 and 0.3/1 PMOS diodes on 0.15/8 NMOS sinks | floor bias within 40 mV of the tail bias diode at the hot corners, VCAS, nothing drawn while CLK is low |
 | MISS gate | 2 um series PMOS, 1 um clock NMOS | early rise as X falls, quick fall in precharge |
 | sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
 
