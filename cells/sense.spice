@@ -70,7 +70,7 @@ Xbias_off_sample_n BIAS_OFF SAMPLE VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 * node takes its charge in precharge.
 Xreference_bias_head reference_bias_source CLKB VPWR VPWR sg13_lv_pmos w=0.5u l=0.13u
 * 0.15/0.6 on a 0.15/8 sink sits within 40 mV of the 1/0.5 bias diode at
-* the hot corners, so the floor is four times the first cut's there
+* the hot corners, and 60 to 90 mV over it at tt and sf_cold
 Xfloor_diode floor_bias floor_bias reference_bias_source VPWR sg13_lv_pmos w=0.15u l=0.6u
 Xfloor_sink_switch floor_bias CLK floor_sink VSS sg13_lv_nmos w=0.15u l=0.13u
 Xfloor_sink floor_sink VPWR VSS VSS sg13_lv_nmos w=0.15u l=8u
@@ -340,9 +340,9 @@ Xreturn_out3 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out4 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 * bias floor, a fixed share of the reference
 * It narrows the reference spread at the slow corner, where leakage is
-* smallest, and stays under half of the reference at the fast corner.
-* 3.2/2 in four fingers, four times the old 0.8/2 floor, to match the gain
-* of 4. The floors set most of the MARGIN ratio's spread.
+* smallest. At ff_hot it is still about 60 % of the reference. 3.2/2 in four
+* fingers of 0.8/2, so the floor follows the mirror gain of 4. The floors set
+* most of the MARGIN ratio's spread.
 Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=3.2u l=2u
 * The cascode holds reference_drain still while X falls, so the return
 * drains are no load on X.

@@ -118,25 +118,26 @@ centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
 directly above their NMOS, and the trunks of the delay chain and of G, X, MI,
 PRESET and MISS are placed first, next to their rows. The cell is
-41.2 × 114.1 um (4,711 um² of drawn area by the LVS report).
+41.3 × 126.7 um (5,226 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
-the kit's deck, LVS against cells/sense.spice (237 devices), and the
+the kit's deck, LVS against cells/sense.spice (246 devices), and the
 discrimination bench on the extracted netlist with its own rows. It ends
-SIGNOFF PASS, with a branch ratio of 9.8 at ss_hot and a leakage ratio of
-4.4 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
-ratio of 2.000 to 2.006 at the nominal point. The extracted wire capacitance on the nets that set the
+SIGNOFF PASS, with a branch ratio of 11.2 at ss_hot and a leakage ratio of
+3.6 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
+ratio of 2.001 to 2.006 at the nominal point. The extracted wire capacitance on the nets that set the
 speed is listed below (extracted netlist of that run).
 
 | Net | Wire (fF) | Net | Wire (fF) |
 |---|---|---|---|
-| G | 9.4 | clk_delay1 | 3.2 |
-| MI | 8.4 | clk_delay2 | 3.5 |
-| PRESET | 6.6 | sample_delay_b | 3.3 |
-| X | 6.0 | miss_stack | 2.4 |
-| MISS | 4.3 | MARGIN_B | 2.9 |
+| G | 13.1 | clk_delay1 | 3.5 |
+| MI | 9.7 | clk_delay2 | 4.4 |
+| PRESET | 6.0 | sample_delay_b | 3.5 |
+| X | 7.2 | miss_stack | 2.4 |
+| MISS | 4.9 | MARGIN_B | 3.0 |
+| reference_drain | 24.2 | VCAS | 19.2 |
 
 `make rules` measures two kit rules that the KLayout deck leaves to the
 designer: every part of an N+ area outside a well lies within 20 um of a
