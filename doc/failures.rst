@@ -424,5 +424,11 @@ the sample window while its diode load is still settling from precharge. A
 schematic sense (reference bench): the clocked RG rose to 0.12 V and the DC
 one to 0.075 V, so the replica part moved further from its DC value. A
 replica tail left on through precharge, run once at tt on the extracted
-sense, left the clocked RG at 0.20 to 0.27 V. Neither was kept, and the
-reference_clocked row stays open.
+sense, left the clocked RG at 0.20 to 0.27 V. A 0.3/0.13 NMOS on CLK between
+the replica load diode and the gates of both loads, so that the loads keep
+their bias through precharge, was run once at ff_hot and tt on the schematic
+sense: the clocked RG came to 0.089 to 0.095 V at ff_hot (DC 0.057 V) and
+stayed at 0.21 V at tt (DC 0.053 V). At tt and in DC the replica amplifier
+is at the bottom of its range, with RMI 25 mV under VTH, so the DC replica
+part there is set by that limit and not by the bank's leakage. None of these
+was kept, and the reference_clocked row stays open.
