@@ -27,57 +27,43 @@ is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 
 ## Sense amplifier
 
-While CLK is low, ML is precharged, X is held at VPWR, PRESET holds FOOT and
-the mirror input MI at VSS, and G is joined to VPRE, the level at which the
-mirror input carries about an eighth of the reference, so the mirror output
-starts at just under half of it. VPRE comes from a copy
-of the reference run into a 16/0.26 diode, so it tracks the corner (about
-0.28 V at ss_hot and 0.20 V at ff_hot). PRESET is the inverted clock, so FOOT,
-MI and G are released with the clock edge. A PMOS pair then holds MI at a
-threshold VTH of about 40 to 60 mV, taken from an rppd resistor under the
-rhigh bias resistor, and drives G. A full match leaves MI under VTH, and the
-pair pulls G down from VPRE. A differing bit charges FOOT above VTH, the
-amplifier lifts G, and the cascode mirror copies the branch current into X at
-a gain of four.
-
-The clock edge is kept quiet in a full match. The bias branch is opened at
-both ends and under VBP in precharge, so VBP and VTH keep their levels and the
-branch restarts settled. The tail's switch sits at its source, so no node
-charged to VPWR empties into the pair. A half-size dummy on CLKB beside the
-clocked foot takes back the foot's overlap charge.
-
-A slow ramp detects a clock stop: STOP rises once CLK has been low for
-6.2 ns at ff_hot, far longer than the precharge phase. STOP
-turns off the VPRE generator and opens the foot under the mirror outputs, so
-in a clock stop G and VPRE decay through their diodes (to 45 mV 19 ns after
-the stop at ff_hot) and nothing is drawn from the supply. The first cycle
-after a stop runs with G below VPRE.
+While CLK is low, ML is precharged, X is held at VPWR and PRESET holds FOOT,
+the mirror input MI and the mirror gate G at VSS. PRESET is released about
+0.3 ns after the clock rises at ss_hot (0.13 ns at ff_hot), once the tail
+current and the clocked foot's channel charge have settled. A PMOS pair then
+holds MI at a threshold VTH of about 40 to 60 mV, taken from an rppd resistor
+under the rhigh bias resistor, and drives G. A full match leaves MI under VTH
+and G low. A differing bit charges FOOT above VTH, the amplifier lifts G, and
+the cascode mirror copies the branch current into X at a gain of four.
 
 The reference into X is the sum of two parts. The replica part copies a bank
 of 80 off compare branches, one full match of leakage, through a replica
-amplifier regulated to the same VTH, a replica mirror of gain eight and a PMOS
-return mirror of gain five, so it is forty full-match leakages, four times the
-gain-one reference, to match the main mirror's gain. The floor part
-is a small PMOS biased from the held tail bias VHOLD, and it keeps the
-reference up at the slow corner where leakage is smallest. The replica gate
-RG and VHOLD are sampled late in each evaluation and held on MIM capacitors
-through precharge. MARGIN switches in a second, identical return output with
-its own floor, so both parts double together. MISS is the NOR of X and CLKB,
-so it falls as soon as the clock does.
+amplifier regulated to the same VTH, a replica mirror of gain eight and a
+PMOS return mirror of gain five, so it is forty full-match leakages, matched
+to the main mirror's gain of four toward X. The floor part is a PMOS biased
+from the held bias VHOLD, and it keeps the reference up at the slow corner
+where leakage is smallest. The return outputs reach X through a PMOS cascode,
+so their drains hold still while X falls. A bias branch of the sense's own
+runs while CLK is high and makes the cascode gate VCAS, about 0.7 V under
+VPWR, and the floor bias, which VHOLD samples late in each evaluation. The
+replica gate RG and VHOLD are held on MIM capacitors through precharge.
+MARGIN switches in a second, identical return output with its own floor and
+cascode, whose gate takes VCAS while MARGIN is high and VPWR while it is low,
+so both parts double together. MISS is the NOR of X and CLKB, so it falls as
+soon as the clock does.
 
 | Device | Size | Reason |
 |---|---|---|
-| main tail | 12/0.5 PMOS from the 1/0.5 bias diode, 2 um switch at its source | about 55 uA at ss_hot, no burst at the clock edge |
-| main pair | 9.6/0.5 PMOS | steers most of the tail, about 1.4 mV of offset |
-| pair loads | 4/0.26 NMOS | keep the MI-side device saturated, a quarter of the old gate area |
-| mirror | 2/0.26 input, four 2/0.26 outputs, 2 um cascode | gain of four toward X |
-| output foot | 8/0.13 NMOS on the running signal | cuts the outputs' path only in a clock stop |
-| VPRE generator | five 2/1 return outputs and four 0.8/2 floors into a 16/0.26 diode | a copy of the reference at the mirror input's density |
-| clocked foot dummy | 2/0.13 NMOS on CLKB, drain and source on MI | cancels the foot's overlap charge |
-| stop detector | 0.15/3.5 PMOS ramp, 0.15/0.5 inverter | STOP only in a low phase longer than precharge |
+| main tail | 12/0.5 PMOS from the 1/0.5 bias diode | about 90 uA at ss_hot, so G can rise within the evaluation |
+| main pair | 9.6/0.5 PMOS | weak inversion, about 1.4 mV of offset |
+| pair loads | 8/0.5 NMOS | keep the MI-side device saturated at ff_hot |
+| mirror | 2/0.26 input, four 2/0.26 outputs, 1 um cascode | gain of four toward X, so X falls sooner |
 | replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
-| return mirror | 2/1 PMOS, five outputs | reference at ten full-match leakages |
-| bias floors | 0.8/2 PMOS from VHOLD | area for the MARGIN ratio's spread |
+| replica mirror | 2/0.26 NMOS, eight outputs | with the return mirror, forty full-match leakages |
+| return mirror | 2/1 PMOS, five outputs | gain of five into the cascode |
+| reference cascodes | 2/0.13 PMOS, gate at VCAS | return drains off X, outputs kept 0.2 to 0.3 V from VPWR |
+| bias floors | 3.2/2 PMOS in four fingers from VHOLD | four times the first cut, area for the MARGIN ratio's spread |
+| reference bias | 0.15/0.6 and 0.3/1 PMOS diodes on 0.15/8 NMOS sinks | floor bias within 40 mV of the tail bias diode at the hot corners, VCAS, nothing drawn while CLK is low |
 | MISS gate | 2 um series PMOS, 1 um clock NMOS | early rise as X falls, quick fall in precharge |
 | sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
 
@@ -129,27 +115,28 @@ generators, with explicit wires and no router. The mirror, the amplifier
 pairs, the replica mirror and the return-mirror outputs are placed in common
 centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
-directly above their NMOS, and the trunks of G, X, MI, PRESET and MISS are
-placed first, next to their rows. The cell is
-41.2 × 133.7 um (5,519 um² of drawn area by the LVS report).
+directly above their NMOS, and the trunks of the delay chain and of G, X, MI,
+PRESET and MISS are placed first, next to their rows. The cell is
+41.3 × 126.7 um (5,226 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
-the kit's deck, LVS against cells/sense.spice (269 devices), and the
+the kit's deck, LVS against cells/sense.spice (246 devices), and the
 discrimination bench on the extracted netlist with its own rows. It ends
-SIGNOFF PASS, with a branch ratio of 9.8 at ss_hot and a leakage ratio of
-4.4 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
-ratio of 2.000 to 2.006 at the nominal point. The extracted wire capacitance on the nets that set the
+SIGNOFF PASS, with a branch ratio of 11.2 at ss_hot and a leakage ratio of
+3.6 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
+ratio of 2.001 to 2.006 at the nominal point. The extracted wire capacitance on the nets that set the
 speed is listed below (extracted netlist of that run).
 
 | Net | Wire (fF) | Net | Wire (fF) |
 |---|---|---|---|
-| G | 12.3 | VPRE | 31.9 |
-| MI | 11.0 | stop_ramp | 6.7 |
-| PRESET | 6.0 | sample_delay_b | 3.3 |
-| X | 8.1 | miss_stack | 2.4 |
-| MISS | 4.8 | MARGIN_B | 2.6 |
+| G | 13.1 | clk_delay1 | 3.5 |
+| MI | 9.7 | clk_delay2 | 4.4 |
+| PRESET | 6.0 | sample_delay_b | 3.5 |
+| X | 7.2 | miss_stack | 2.4 |
+| MISS | 4.9 | MARGIN_B | 3.0 |
+| reference_drain | 24.2 | VCAS | 19.2 |
 
 `make rules` measures two kit rules that the KLayout deck leaves to the
 designer: every part of an N+ area outside a well lies within 20 um of a
