@@ -21,7 +21,7 @@ Xpreset_n PRESET CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 * under the rppd resistor all open, so VBP and VTH keep their levels through
 * precharge and the branch restarts settled at the clock edge.
 Xbias_head bias_source BIAS_OFF VPWR VPWR sg13_lv_pmos w=1u l=0.13u
-Xbias_diode VBP VBP bias_source VPWR sg13_lv_pmos w=1u l=0.5u
+Xbias_diode VBP VBP bias_source VPWR sg13_lv_pmos w=0.5u l=0.5u
 Xbias_link_p bias_top BIAS_OFF VBP VPWR sg13_lv_pmos w=1u l=0.13u
 Xbias_link_n bias_top BIAS_ON VBP VSS sg13_lv_nmos w=1u l=0.13u
 Xbias_resistor bias_top VTH VSS rhigh w=0.5u l=16u
@@ -125,8 +125,8 @@ Xmi_preset MI PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * mirror input works with 60 mV across it and a full match pulls G down.
 * The 6/0.5 tail mirrors the bias six times. Its switch sits at the source,
 * so no node charged to VPWR in precharge empties into the pair at the edge.
-Xtail_main_switch tail_main_source CLKB VPWR VPWR sg13_lv_pmos w=2u l=0.13u
-Xtail_main_source tail_main VBP tail_main_source VPWR sg13_lv_pmos w=12u l=0.5u
+Xtail_main_switch tail_main_source CLKB VPWR VPWR sg13_lv_pmos w=4u l=0.13u
+Xtail_main_source tail_main VBP tail_main_source VPWR sg13_lv_pmos w=24u l=0.5u
 Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 * 4/0.26 loads hold pair_main low enough for the MI-side device, with a
