@@ -5,6 +5,7 @@
 .include bench/neighbour_rows.spice
 .include bench/dut.spice
 .include tests/cases/noise_margin_stimulus.spice
+.include tests/cases/noise_margin_evaluation.spice
 
 * supply and test select
 Vdd VPWR 0 {vdd}
@@ -36,4 +37,6 @@ Snoise_last SL39 noise_level noise_last 0 noise_switch
 .meas tran miss_peak_bit0_v max v(MISS) from=6n to=46n
 .meas tran miss_peak_bit39_v max v(MISS) from=46n to=86n
 .meas tran miss_peak_v param='max(miss_peak_bit0_v, miss_peak_bit39_v)'
+
+* G, X and ML in every evaluation come from the evaluation measures included above
 .end

@@ -24,8 +24,12 @@ Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 Xswitch TEST TEST_SEQ VSEQ PASS VPWR VSS sequencer_switch
 Xpass_load PASS VSS cparasitic c=5f
 
-* take the mean over the 20 ns from 20 ns after the stop
-.tran 50p 41n
+* take the mean over the 20 ns from 20 ns after the stop, and again from 100 ns
+* The second window shows held nodes that decay after a long stop and draw
+* more, or less, as they go.
+.tran 50p 121n
 .meas tran supply_mean avg i(Vdd) from=21n to=41n
 .meas tran standby_ua param='-supply_mean*1e6'
+.meas tran supply_late_mean avg i(Vdd) from=101n to=121n
+.meas tran standby_late_ua param='-supply_late_mean*1e6'
 .end

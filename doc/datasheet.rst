@@ -175,7 +175,8 @@ Every figure of this datasheet is taken at one of the corners below.
 Operation
 ---------
 
-While CLK is low the row precharges. ML is pulled to VPWR, X is held high,
+While CLK is low the row precharges. ML is pulled to VPWR and held there until
+the search lines have risen in the next evaluation, X is held high,
 FOOT and the mirror nodes are held at VSS, the search lines are low and MISS
 is low. You set up the next operation in this phase. TAG, TAGB, WDATA and WE
 may change from 0.3 ns after CLK falls and must be settled 0.3 ns before it

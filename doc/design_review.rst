@@ -212,9 +212,13 @@ says otherwise.
        decided by a charge threshold on FOOT and MARGIN changes no outcome
      - serious
      - let MARGIN move the threshold
-     - not built: no clocked run places a branch between one and two
-       references; the margin bench runs every single-bit miss with MARGIN
-       high at ss_hot
+     - margin_threshold bench at tt, one low search line held at a DC
+       level: at 0.505 V (1.46 references at DC) MISS never rises, with
+       MARGIN low or high, and it first rises between 0.72 and 0.78 V (7.2
+       and 9.1 references). At 0.78 V MISS rises with MARGIN low and stays
+       low with MARGIN high (0 errors, extracted sense). The finding stands in
+       part: MARGIN moves the clocked decision, but by one reference against
+       a threshold of about nine, because the decision is timed by X's slew
    * - R6
      - The held gates drift while the clock is stopped and take tens to
        about a thousand cycles to recover

@@ -381,3 +381,42 @@ idle sequencer's share of the power at tt fell from 0.008 mW to 2.4 nW. VSEQ
 droops to 0.999 V at ss_hot and 1.196 V at ff_hot at the clock edges through
 the test; the sequencer's flow times it at the nominal supply with a 5 %
 derate, so the droop is covered only by the self-test on transistors.
+
+Match-line precharge released with the clock
+--------------------------------------------
+
+The 1 um match-line precharge took CLK on its gate, so ML floated from the
+clock edge on. In every full match the forty rising search lines then lifted
+it through the search devices' gate overlap, to 1.607 V at ff_hot (noise_margin
+bench, extracted sense), 43 mV under the 1.65 V that the kit's process
+specification allows across the thin oxide. The precharge now takes its own
+delayed copy of the clock, so ML is held through the search-line edge.
+
+Tried on a copy of the extracted netlist at ff_hot, a release about 0.2 ns
+after CLK (a 0.15/0.5 NMOS in the first delay stage) came while the lines
+were still rising, and ML was left floating at 1.46 V. With a 0.15/1.2 NMOS
+the release came after the edge, but the 1 um device could not hold ML
+against the coupling, which still reached 1.47 V during the edge. A 2 um
+precharge holds it to 1.43 V.
+
+In the layout, a logic column of its own for the four delay devices widened
+the logic rows, so N+ in the middle of the cell was more than 20 um from the
+tie ring (LU.b, two violations). The NMOS placed under the bias floors at the
+far end of the row instead gave ml_delay_b and ml_release 17 and 11 fF of
+wire, with 2 fF of coupling into VBP and 0.6 fF into VTH. The four devices
+now share the precharge's column, with 6 and 4.5 fF of wire.
+
+MARGIN decision at a DC-chosen level
+------------------------------------
+
+The margin_threshold bench first held the low line of bit 0 at 0.505 V,
+where a DC sweep of the discrimination bench at tt puts the mirrored current
+at 1.46 references. In clocked use at tt MISS never rose, with MARGIN low or
+high (five errors in ten cycles, extracted sense). The waveforms show the
+loop holding MI at VTH and G at 0.36 V, with X falling only 0.11 V within the
+evaluation. The net current into X, about 1 uA, cannot slew X (about 20 fF)
+to the MISS threshold in the 2 ns phase. At 0.66 V and 0.72 V (5.3 and 7.2
+references at DC) MISS still never rose. The clocked decision is therefore
+set by a current several times the reference, and MARGIN moves it by one
+reference only. The bench now holds the line at 0.78 V (9.1 references at
+DC), where MISS rises with MARGIN low and stays low with MARGIN high.

@@ -12,7 +12,11 @@ cd $build
 # A grouped device is split into single fingers of its group's unit width,
 # which are placed in common centroid with a dummy at each end of the row.
 set devices {
-    {Xml_precharge        p     1    0.13 1 -              logic_p      ML              CLK          VPWR}
+    {Xml_precharge        p     2    0.13 2 -              logic_p      ML              ml_release   VPWR}
+    {Xml_delay1_p         p     0.3  0.13 1 -              logic_p      ml_delay_b      CLK          VPWR}
+    {Xml_delay1_n         n     0.15 1.2  1 -              logic_n      ml_delay_b      CLK          VSS}
+    {Xml_delay2_p         p     0.3  0.13 1 -              logic_p      ml_release      ml_delay_b   VPWR}
+    {Xml_delay2_n         n     0.15 0.13 1 -              logic_n      ml_release      ml_delay_b   VSS}
     {Xdelay1_p            p     0.3  0.13 1 -              logic_p      clk_delay1      CLK          VPWR}
     {Xdelay1_n            n     0.3  0.13 1 -              logic_n      clk_delay1      CLK          VSS}
     {Xdelay2_p            p     0.6  0.13 1 -              logic_p      clk_delay2      clk_delay1   VPWR}
@@ -118,7 +122,7 @@ set row_orders {
 # halves of every gate line up
 set logic_rows {logic_p logic_n}
 set logic_columns {
-    {Xml_precharge}                               {}
+    {Xml_delay1_p Xml_delay2_p Xml_precharge}     {Xml_delay1_n Xml_delay2_n}
     {Xdelay1_p}                                   {Xdelay1_n}
     {Xdelay2_p}                                   {Xdelay2_n}
     {Xpreset_delay_p}                             {Xpreset_delay_n}
@@ -138,6 +142,7 @@ set logic_columns {
 # Devices drawn with drain and source exchanged, so that a drain sits next to
 # the gate or stack it feeds, or takes the inner fingers of a folded device
 set swapped {
+    Xml_delay1_p Xml_delay1_n Xml_delay2_p Xml_delay2_n
     Xdelay1_p Xdelay1_n Xdelay2_p Xdelay2_n Xpreset_delay_p Xpreset_delay_n Xpreset_clock_n
     Xsample_delay1_p Xsample_delay1_n Xsample_delay2_p Xsample_delay2_n
     Xbias_off_clock_p Xbias_off_clock_n Xbias_off_sample_p Xmargin_inv_p Xmargin_inv_n

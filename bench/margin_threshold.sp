@@ -1,0 +1,42 @@
+* mudtagmatch MARGIN decision, one branch current between the two references
+
+.include cells/tag_row.spice
+.include cells/mudtagmatch.spice
+.include bench/neighbour_rows.spice
+.include bench/dut.spice
+.include tests/cases/margin_threshold_stimulus.spice
+.include tests/cases/margin_threshold_measure.spice
+
+* supply and test select
+Vdd VPWR 0 {vdd}
+Vss VSS 0 0
+Rtest TEST VSS 1k
+
+* bench clock, 50 ps edges through 50 ohm
+* CLK is high at the operating point, so the held reference starts at its
+* settled DC level, then rises at 2 ns and every 4 ns after.
+Vclk clk_src 0 pulse({vdd} 0 0 50p 50p 1.95n 4n)
+Rclk clk_src CLK 50
+
+* bench latch on MISS, sampling at the falling edge
+Xmiss_wire MISS VSS cparasitic c=5f
+Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
+
+* hold the low line of bit 0 from the precharge before cycle 2 on
+* Bit 0 stores 1, so SLB0 meets the conducting storage device. The clocked
+* decision is set by the time X takes to reach the MISS threshold, not by the
+* sign of its net current. At tt a DC sweep of this line in a full match
+* (discrimination bench) puts the mirrored current at one reference (2.35 uA)
+* at 0.477 V and at two at 0.533 V, but in clocked use MISS first rises
+* between 0.72 V (16.8 uA DC) and 0.78 V (21.4 uA DC). At 0.78 V MISS rises
+* 1.6 ns after CLK with MARGIN low, and with MARGIN high it reaches only
+* 0.28 V by the falling edge. The level is valid at tt only.
+.param margin_level = 0.78
+Vlevel level 0 {margin_level}
+Vlevel_on level_on 0 pwl(0 0 9n 0 9.05n 1)
+Slevel SLB0 level level_on 0 level_switch
+.model level_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.tran 20p 42n 0 100p
+.meas tran slb0_level_v find v(SLB0) at=11n
+.end

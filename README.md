@@ -28,7 +28,10 @@ is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 ## Sense amplifier
 
 While CLK is low, ML is precharged, X is held at VPWR and PRESET holds FOOT,
-the mirror input MI and the mirror gate G at VSS. PRESET is released about
+the mirror input MI and the mirror gate G at VSS. The match-line precharge
+is held until the search lines have risen (0.65 ns after the clock at ff_hot,
+1.3 ns at ss_hot), so the rising lines cannot lift the floating ML above the
+supply through the search devices' gate overlap. PRESET is released about
 0.3 ns after the clock rises at ss_hot (0.13 ns at ff_hot), once the tail
 current and the clocked foot's channel charge have settled. A PMOS pair then
 holds MI at a threshold VTH of about 40 to 60 mV, taken from an rppd resistor
@@ -57,6 +60,7 @@ so it falls as soon as the clock does.
 | return mirror | 2/1 PMOS, five outputs | reference at ten full-match leakages |
 | bias floors | 0.8/2 PMOS from VHOLD | area for the MARGIN ratio's spread |
 | MISS gate | 2 um series PMOS, 1 um clock NMOS | early rise as X falls, quick fall in precharge |
+| match-line precharge | 2/0.13 PMOS, released by two inverters with a 0.15/1.2 NMOS | ML held at 1.43 V or less at ff_hot through the search-line edge, against 1.61 V released with the clock |
 | sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
 
 ## Results
@@ -110,12 +114,12 @@ centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
 directly above their NMOS, and the trunks of the delay chain and of G, X, MI,
 PRESET and MISS are placed first, next to their rows. The cell is
-41.2 × 114.1 um (4,711 um² of drawn area by the LVS report).
+41.2 × 115.1 um (4,752 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
-the kit's deck, LVS against cells/sense.spice (237 devices), and the
+the kit's deck, LVS against cells/sense.spice (241 devices), and the
 discrimination bench on the extracted netlist with its own rows. It ends
 SIGNOFF PASS, with a branch ratio of 9.8 at ss_hot and a leakage ratio of
 4.4 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
@@ -247,7 +251,9 @@ with eight ngspice runs sharing eight cores. These are single observations.
 | noise_margin | 86 ns | 5 min (ff_hot) |
 | miss_delay | 22 ns | 1.7 min (ss_hot) |
 | headroom | 26 ns | 1.4 to 1.6 min |
-| standby | 40 ns | 1 min (ff_hot) |
+| standby | 121 ns | 1.5 min (ff_hot, signoff sim) |
+| consecutive_miss | 90 ns | 3 to 3.5 min (ss_hot, ff_hot, signoff sim) |
+| margin_threshold | 42 ns | 1.5 min (tt, signoff sim) |
 | reference | clocked and DC | under 1 min |
 | stability | 445 ns of current steps | under 1 min |
 | discrimination | DC, 30 samples a corner | under 4 s a sample |
