@@ -130,9 +130,13 @@ def match_evaluation_text(name, cycles):
         for label, (kind, node) in probes.items():
             lines.append(f".meas tran {label}{index} {kind} v({node}) from={rise:.3f}n "
                          f"to={rise + PERIOD_NS / 2:.3f}n")
+        # rise of G over its level 50 ps before the edge, so a preset level does not count
+        lines.append(f".meas tran gate_start{index} find v(xdut.xsense.g) at={rise - 0.05:.3f}n")
+        lines.append(f".meas tran gate_lift{index} param='gate_peak{index} - gate_start{index}'")
     for label, (kind, _) in probes.items():
         names = [f"{label}{index}" for index in matches]
         lines.append(f".meas tran {label}_v param='{nested_max(names, kind)}'")
+    lines.append(f".meas tran gate_lift_v param='{nested_max([f'gate_lift{index}' for index in matches])}'")
     lines.append(".meas tran x_drop_v param='vdd - x_min_v'")
     return "\n".join(lines) + "\n"
 
