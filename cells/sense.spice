@@ -3,8 +3,8 @@
 .subckt sense ML FOOT CLK CLKB MARGIN MISS VPWR VSS
 
 * precharge the match line
-* The precharge is released after the search lines have risen: 0.65 ns after
-* CLK at ff_hot and 1.3 ns at ss_hot as drawn, against the lines at 95% by
+* The precharge is released after the search lines have risen: 0.44 ns after
+* CLK at ff_hot and 0.96 ns at ss_hot as drawn, against the lines at 95% by
 * 0.19 and 0.42 ns. Released with the clock, ML floated and the rising lines
 * lifted it through the search devices' gate overlap to 1.61 V at ff_hot,
 * near the 1.65 V rating of the lv devices. Held by 2 um through the edge it
@@ -13,11 +13,13 @@
 Xml_precharge ML ml_release VPWR VPWR sg13_lv_pmos w=2u l=0.13u
 
 * delay the match-line release
-* The 0.15/1.2 NMOS sets the delay of the rising edge. The falling edge, which
-* starts the precharge, passes through the small devices within 0.6 ns at
-* ss_hot, and ML is restored 1.4 ns after CLK falls.
+* The 0.15/0.7 NMOS sets the delay of the rising edge. A longer hold costs
+* power in every multi-bit miss, whose branches draw from the precharge until
+* it is released. The falling edge, which starts the precharge, passes
+* through the small devices within 0.6 ns at ss_hot, and ML is restored
+* 1.4 ns after CLK falls.
 Xml_delay1_p ml_delay_b CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
-Xml_delay1_n ml_delay_b CLK VSS VSS sg13_lv_nmos w=0.15u l=1.2u
+Xml_delay1_n ml_delay_b CLK VSS VSS sg13_lv_nmos w=0.15u l=0.7u
 Xml_delay2_p ml_release ml_delay_b VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xml_delay2_n ml_release ml_delay_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 

@@ -399,6 +399,15 @@ the release came after the edge, but the 1 um device could not hold ML
 against the coupling, which still reached 1.47 V during the edge. A 2 um
 precharge holds it to 1.43 V.
 
+On the drawn sense the 0.15/1.2 NMOS released ML 0.65 ns after CLK at ff_hot
+and 1.3 ns at ss_hot. The miss delay at ss_hot fell from 1.814 to 1.712 ns,
+because the far-end branch drew from the held precharge, but the power at tt
+rose from 0.522 to 0.539 mW (sense 0.183 to 0.197 mW, clock 0.077 to
+0.080 mW). The random tags of the power bench flip about twenty bits, and
+every conducting branch draws from the supply until ML is released. A
+0.15/0.7 NMOS releases ML at 0.44 and 0.96 ns, with the same 1.43 V peak, a
+miss delay of 1.720 ns and 0.536 mW.
+
 In the layout, a logic column of its own for the four delay devices widened
 the logic rows, so N+ in the middle of the cell was more than 20 um from the
 tie ring (LU.b, two violations). The NMOS placed under the bias floors at the

@@ -14,7 +14,7 @@ cd $build
 set devices {
     {Xml_precharge        p     2    0.13 2 -              logic_p      ML              ml_release   VPWR}
     {Xml_delay1_p         p     0.3  0.13 1 -              logic_p      ml_delay_b      CLK          VPWR}
-    {Xml_delay1_n         n     0.15 1.2  1 -              logic_n      ml_delay_b      CLK          VSS}
+    {Xml_delay1_n         n     0.15 0.7  1 -              logic_n      ml_delay_b      CLK          VSS}
     {Xml_delay2_p         p     0.3  0.13 1 -              logic_p      ml_release      ml_delay_b   VPWR}
     {Xml_delay2_n         n     0.15 0.13 1 -              logic_n      ml_release      ml_delay_b   VSS}
     {Xdelay1_p            p     0.3  0.13 1 -              logic_p      clk_delay1      CLK          VPWR}

@@ -29,8 +29,8 @@ is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 
 While CLK is low, ML is precharged, X is held at VPWR and PRESET holds FOOT,
 the mirror input MI and the mirror gate G at VSS. The match-line precharge
-is held until the search lines have risen (0.65 ns after the clock at ff_hot,
-1.3 ns at ss_hot), so the rising lines cannot lift the floating ML above the
+is held until the search lines have risen (0.44 ns after the clock at ff_hot,
+0.96 ns at ss_hot), so the rising lines cannot lift the floating ML above the
 supply through the search devices' gate overlap. PRESET is released about
 0.3 ns after the clock rises at ss_hot (0.13 ns at ff_hot), once the tail
 current and the clocked foot's channel charge have settled. A PMOS pair then
@@ -60,7 +60,7 @@ so it falls as soon as the clock does.
 | return mirror | 2/1 PMOS, five outputs | reference at ten full-match leakages |
 | bias floors | 0.8/2 PMOS from VHOLD | area for the MARGIN ratio's spread |
 | MISS gate | 2 um series PMOS, 1 um clock NMOS | early rise as X falls, quick fall in precharge |
-| match-line precharge | 2/0.13 PMOS, released by two inverters with a 0.15/1.2 NMOS | ML held at 1.43 V or less at ff_hot through the search-line edge, against 1.61 V released with the clock |
+| match-line precharge | 2/0.13 PMOS, released by two inverters with a 0.15/0.7 NMOS | ML held at 1.43 V or less at ff_hot through the search-line edge, against 1.61 V released with the clock |
 | sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
 
 ## Results
