@@ -130,7 +130,7 @@ def match_evaluation_text(name, cycles):
         for label, (kind, node) in probes.items():
             lines.append(f".meas tran {label}{index} {kind} v({node}) from={rise:.3f}n "
                          f"to={rise + PERIOD_NS / 2:.3f}n")
-        # rise of G over its level 50 ps before the edge, so a preset level does not count
+        # subtract G 50 ps before the edge, so a preset level does not count as a rise
         lines.append(f".meas tran gate_start{index} find v(xdut.xsense.g) at={rise - 0.05:.3f}n")
         lines.append(f".meas tran gate_lift{index} param='gate_peak{index} - gate_start{index}'")
     for label, (kind, _) in probes.items():
@@ -269,7 +269,7 @@ def consecutive_miss_cycles():
     rng = random.Random(2033)
     word = pattern(rng)
     cycles = []
-    # bit 39 stored as 0, then as 1, so each branch of the far-end cell takes a run of misses
+    # store bit 39 as 0, then as 1, so each branch of the far-end cell takes a run of misses
     for stored in (word, ~word & MASK):
         misses = [search(stored, BITS - 1) for _ in range(8)]
         for miss in misses:
@@ -283,7 +283,7 @@ def margin_threshold_cycles():
     rng = random.Random(2034)
     word = pattern(rng)
     cycles = [write(word), search(word)]
-    # the bench holds the low line of bit 0 between the two references from cycle 2 on
+    # expect MARGIN to decide once the bench holds the low line of bit 0, from cycle 2 on
     for margin, count in ((False, 3), (True, 3), (False, 2)):
         for _ in range(count):
             cycle = search(word)
@@ -324,7 +324,7 @@ BENCHES = {
     "margin_threshold": margin_threshold_cycles,
 }
 
-# node measures in the evaluations, for the benches that print them
+# print node measures in the evaluations of these benches
 EVALUATION = {
     "noise_margin": match_evaluation_text,
     "consecutive_miss": gate_before_edge_text,
