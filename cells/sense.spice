@@ -3,8 +3,25 @@
 .subckt sense ML FOOT CLK CLKB MARGIN MISS VPWR VSS
 
 * precharge the match line
-* 1 um recharges a fully discharged match line well within the 2 ns phase
-Xml_precharge ML CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
+* The precharge is released after the search lines have risen: 0.44 ns after
+* CLK at ff_hot and 0.96 ns at ss_hot as drawn, against the lines at 95% by
+* 0.19 and 0.42 ns. Released with the clock, ML floated and the rising lines
+* lifted it through the search devices' gate overlap to 1.61 V at ff_hot,
+* near the 1.65 V rating of the lv devices. Held by 2 um through the edge it
+* peaks at 1.43 V. A miss is not slowed, because the branch current is taken
+* from the precharge while it is held.
+Xml_precharge ML ml_release VPWR VPWR sg13_lv_pmos w=2u l=0.13u
+
+* delay the match-line release
+* The 0.15/0.7 NMOS sets the delay of the rising edge. A longer hold costs
+* power in every multi-bit miss, whose branches draw from the precharge until
+* it is released. The falling edge, which starts the precharge, passes
+* through the small devices within 0.6 ns at ss_hot, and ML is restored
+* 1.4 ns after CLK falls.
+Xml_delay1_p ml_delay_b CLK VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xml_delay1_n ml_delay_b CLK VSS VSS sg13_lv_nmos w=0.15u l=0.7u
+Xml_delay2_p ml_release ml_delay_b VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
+Xml_delay2_n ml_release ml_delay_b VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * preset release
 * PRESET follows CLK through one inverter, so FOOT, MI and G are released
@@ -21,7 +38,7 @@ Xpreset_n PRESET CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 * under the rppd resistor all open, so VBP and VTH keep their levels through
 * precharge and the branch restarts settled at the clock edge.
 Xbias_head bias_source BIAS_OFF VPWR VPWR sg13_lv_pmos w=1u l=0.13u
-Xbias_diode VBP VBP bias_source VPWR sg13_lv_pmos w=0.5u l=0.5u
+Xbias_diode VBP VBP bias_source VPWR sg13_lv_pmos w=1u l=0.5u
 Xbias_link_p bias_top BIAS_OFF VBP VPWR sg13_lv_pmos w=1u l=0.13u
 Xbias_link_n bias_top BIAS_ON VBP VSS sg13_lv_nmos w=1u l=0.13u
 Xbias_resistor bias_top VTH VSS rhigh w=0.5u l=16u
@@ -357,7 +374,7 @@ Xreplica_cascode return_gate VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 * PMOS return mirror
 * 2/1 devices for matching. The 64 um^2 MIM filters the diode gate.
 Xreturn_diode return_gate return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xreturn_hold VPWR return_gate cap_cmim w=8u l=8u
+Xreturn_hold VPWR return_gate cap_cmim w=6.8u l=9.4u
 * five copies of the diode: a gain of 5, so the replica part of the reference
 * is forty full-match leakages
 Xreturn_out0 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u

@@ -12,11 +12,15 @@ cd $build
 # A grouped device is split into single fingers of its group's unit width,
 # which are placed in common centroid with a dummy at each end of the row.
 set devices {
-    {Xml_precharge        p     1    0.13 1 -              logic_p      ML              CLK          VPWR}
+    {Xml_precharge        p     2    0.13 2 -              logic_p      ML              ml_release   VPWR}
+    {Xml_delay1_p         p     0.3  0.13 1 -              floors       ml_delay_b      CLK          VPWR}
+    {Xml_delay1_n         n     0.15 0.7  1 -              sinks        ml_delay_b      CLK          VSS}
+    {Xml_delay2_p         p     0.3  0.13 1 -              floors       ml_release      ml_delay_b   VPWR}
+    {Xml_delay2_n         n     0.15 0.13 1 -              sinks        ml_release      ml_delay_b   VSS}
     {Xpreset_p            p     1    0.13 1 -              logic_p      PRESET          CLK          VPWR}
     {Xpreset_n            n     2    0.13 2 -              logic_n      PRESET          CLK          VSS}
     {Xbias_head           p     1    0.13 1 -              logic_p      bias_source     BIAS_OFF     VPWR}
-    {Xbias_diode          p     0.5  0.5  1 -              logic_p      VBP             VBP          bias_source}
+    {Xbias_diode          p     1    0.5  1 -              logic_p      VBP             VBP          bias_source}
     {Xbias_link_p         p     1    0.13 1 -              floors       bias_top        BIAS_OFF     VBP}
     {Xbias_link_n         n     1    0.13 1 -              bias         bias_top        BIAS_ON      VBP}
     {Xbias_resistor       rhigh 0.5  16   1 -              bias         bias_top        -            VTH}
@@ -51,10 +55,10 @@ set devices {
     {Xsample_delay2_n     n     0.5  0.13 1 -              logic_n      SAMPLE          sample_delay_b VSS}
     {Xreference_bias_head p     0.5  0.13 1 -              reference    reference_bias_source CLKB         VPWR}
     {Xfloor_diode         p     0.15 0.6  1 -              reference    floor_bias      floor_bias   reference_bias_source}
-    {Xfloor_sink_switch   n     0.15 0.13 1 -              logic_n      floor_bias      CLK          floor_sink}
+    {Xfloor_sink_switch   n     0.15 0.13 1 -              sinks        floor_bias      CLK          floor_sink}
     {Xfloor_sink          n     0.15 8    1 -              sinks        floor_sink      VPWR         VSS}
     {Xcascode_diode       p     0.3  1    1 -              reference    VCAS            VCAS         reference_bias_source}
-    {Xcascode_sink_switch n     0.15 0.13 1 -              logic_n      VCAS            CLK          cascode_sink}
+    {Xcascode_sink_switch n     0.15 0.13 1 -              sinks        VCAS            CLK          cascode_sink}
     {Xcascode_sink        n     0.15 8    1 -              sinks        cascode_sink    VPWR         VSS}
     {Xbias_sample         n     0.3  0.13 1 -              bias         floor_bias      SAMPLE       VHOLD}
     {Xbias_hold           c     4    4    1 -              caps         VPWR            -            VHOLD}
@@ -99,7 +103,7 @@ set devices {
     {Xreplica_out7        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_cascode     n     2    0.13 2 -              replica      return_gate     VPWR         replica_drain}
     {Xreturn_diode        p     2    1    1 mirror_return  return       return_gate     return_gate  VPWR}
-    {Xreturn_hold         c     8    8    1 -              caps         VPWR            -            return_gate}
+    {Xreturn_hold         c     6.8  9.4    1 -              caps         VPWR            -            return_gate}
     {Xreturn_out0         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out1         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
@@ -148,6 +152,7 @@ set rows {replica n pair_replica p loads n pair_main p main n sinks n logic_n n 
 # Item order of rows that differs from the device table
 set row_orders {
     pair_main {pair_main Xtail_main_switch Xtail_main_source}
+    sinks {Xml_delay1_n Xml_delay2_n Xfloor_sink_switch Xfloor_sink Xcascode_sink_switch Xcascode_sink}
 }
 
 # Logic columns, each a list of PMOS over a list of NMOS, so that the two
@@ -170,12 +175,12 @@ set logic_columns {
     {Xmiss_clock_p}                               {Xmiss_clock_n}
     {Xmargin_off Xmargin_pass_p}                  {Xmargin_pass_n}
     {Xmargin_cascode Xreturn_cascode}             {}
-    {}                                            {Xfloor_sink_switch Xcascode_sink_switch}
 }
 
 # Devices drawn with drain and source exchanged, so that a drain sits next to
 # the gate or stack it feeds, or takes the inner fingers of a folded device
 set swapped {
+    Xml_delay1_p Xml_delay1_n Xml_delay2_p Xml_delay2_n
     Xstop_charge Xstop_clear Xstop_inv1_p Xstop_inv1_n Xstop_inv2_p Xstop_inv2_n
     Xsample_delay1_p Xsample_delay1_n Xsample_delay2_p Xsample_delay2_n
     Xbias_off_clock_p Xbias_off_clock_n Xbias_off_sample_p Xmargin_inv_p Xmargin_inv_n
