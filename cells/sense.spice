@@ -369,7 +369,9 @@ Xreplica_out4 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_out5 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_out6 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_out7 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
-Xreplica_cascode return_gate VPWR replica_drain VSS sg13_lv_nmos w=2u l=0.13u
+* The cascode's gate is on running, so the eight leakage copies stop in a
+* clock stop and return_gate rests on its MIM.
+Xreplica_cascode return_gate running replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 
 * PMOS return mirror
 * 2/1 devices for matching. The 64 um^2 MIM filters the diode gate.

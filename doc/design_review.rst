@@ -444,3 +444,86 @@ gives every result correct at sf_cold. The count at the cold corner is thus
 not always below the hot corners' count, as the plan assumed, once the miss
 is slow.
 
+
+Review of the sensing core after the drawn core
+-----------------------------------------------
+
+The waveforms of the first drawn core were read at ss_hot and ff_hot, and the
+causes of its late miss were isolated by one-change runs with ideal levels,
+used only as measurements. The rows below are the findings of that reading and
+of the review of the revised plan that followed. The fix column gives what the
+revised sense took, and the last column the run that now covers each row.
+The figures of those runs stand in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 19
+     - A tail running in precharge with MI held at VSS is steered into the
+       load mirror, which pulls G off its preset
+     - blocking
+     - the tail's switch sits at its source and opens while CLK is low, and G
+       is joined to VPRE through its own switch for the whole precharge
+     - consecutive_miss bench (G 50 ps before every rising edge after a miss
+       and after a match, gate_restored row, every corner); miss_delay bench
+   * - 20
+     - A tail within the power share cannot lift G from VPRE in its slot
+     - blocking
+     - G starts at VPRE, the loads are 4/0.26, and the tail is 24/0.5 from the
+       1/0.5 bias diode; a larger tail breaks the noise case at ff_hot, so the
+       loop speed stays open
+     - headroom bench (loop_speed row at ss_hot and sf_cold); power bench by
+       block at tt
+   * - 21
+     - At a gain of one X misses its slot
+     - serious
+     - four mirror outputs give a gain of 4, with the replica gain of 8 and the
+       floors four times as wide, so the reference into X scales with it
+     - miss_delay bench; discrimination bench (branch, leakage and idle
+       ratios over 30 samples); margin bench
+   * - 22
+     - The preset state draws microamperes in a clock stop
+     - blocking
+     - a stop detector (STOP, about 6 ns after the last falling edge) opens the
+       VPRE generator's feed and the mirror outputs' foot; the reference
+       cascode bias and the floor bias run only while CLK is high
+     - standby bench at ff_hot (standby and standby_late rows); restart_low
+       and restart_high benches at every corner
+   * - 23
+     - The noise case is a race that the parasitics win
+     - blocking
+     - PRESET follows CLK through one inverter, a 2/0.13 dummy on CLKB takes
+       back the clocked foot's charge, VBP and VTH are held through precharge
+       instead of reset, and the tail switch sits at the source; G still
+       lifts and X still dips at ff_hot and fs_hot, so both rows stay open
+     - noise_margin bench at ff_hot and fs_hot on the extracted core
+       (noise_margin, noise_gate_lift and noise_x_drop rows)
+   * - 24
+     - The reference drains load X through a triode switch
+     - serious
+     - 2/0.13 PMOS cascodes from the return mirror and from the MARGIN output
+       into X, biased by VCAS from a clocked bias branch of their own; MARGIN
+       switches the second cascode's gate between VCAS and VPWR
+     - miss_delay bench at ss_hot; sense configuration (sense_margin_ratio
+       row and the margin_switch_polarity fault)
+   * - 25
+     - The held floor bias is sampled while it still moves
+     - serious
+     - VHOLD is sampled from floor_bias, a diode on the clocked bias branch of
+       the reference side, so the floor is settled in clocked use; the
+       replica part is still pumped above its DC value
+     - reference bench at every corner (reference_clocked row)
+   * - 26
+     - ML rises above the supply in every full match
+     - serious
+     - the 2/0.13 ML precharge is held through the search-line edge by a
+       two-inverter delay of its own (released 0.44 ns after CLK at ff_hot)
+     - noise_margin bench at ff_hot and fs_hot (ml_overshoot row, against
+       the 1.65 V gate rating of the process specification, sections 2.1 and
+       2.2)

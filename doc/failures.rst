@@ -425,16 +425,31 @@ device in each precharge phase.
 Far-end miss still over its limit
 ---------------------------------
 
-With G preset to VPRE, the quiet edge and the gain of 4, the far-end miss at
-ss_hot is 1.565 ns on the drawn core, against 1.2 ns, and the loop speed is
-0.905 ns against 0.3 ns (miss_delay and headroom benches, ss_hot, drawn). The
-amplifier lifts G at about 0.25 V/ns: the 9.6/0.5 pair sits in moderate
-inversion at the tail current, so even with MI 0.1 V above VTH a third of the
-tail returns through the load mirror, and G carries about 50 fF (12.3 fF of
-it wire, five mirror gates). FOOT reaches 60 mV about 0.55 ns after the
-clock, and X starts to fall about 1 ns after it. A faster loop needs either
-much less capacitance on G or an amplifier that steers its whole tail with
-tens of millivolts on MI.
+With G preset to VPRE, the quiet edge and the gain of 4, and a 12/0.5 tail,
+the far-end miss at ss_hot was 1.565 ns on the drawn core, against 1.2 ns,
+and the loop speed 0.905 ns against 0.3 ns (miss_delay and headroom benches,
+ss_hot, drawn). The amplifier lifts G at about 0.25 V/ns: the 9.6/0.5 pair
+sits in moderate inversion at the tail current, so even with MI 0.1 V above
+VTH a third of the tail returns through the load mirror, and G carries about
+50 fF (12.3 fF of it wire, five mirror gates). With the reference cascodes
+added the miss came to 1.634 ns, because the held VBP rises from 0.25 to
+0.44 V through the evaluation and the 12/0.5 tail then gives G only about
+16 uA. A 24/0.5 tail behind a 4 um switch brought it to 1.416 ns (1.446 ns
+with the held match-line precharge and the layout that carries it), at a
+noise-case MISS peak of 0.073 to 0.092 V at ff_hot. A faster loop needs
+either much less capacitance on G or an amplifier that steers its whole tail
+with tens of millivolts on MI.
+
+Tail mirrored 48 times
+----------------------
+
+A 24/0.5 tail on a 0.5/0.5 bias diode took the far-end miss at ss_hot to
+1.286 ns on the drawn core, but the noise case at ff_hot became a false miss
+in every full match (MISS 1.354 V, noise_margin bench, drawn). The tail's
+wake-up at the clock edge charges the load diode's node from about 0.2 to
+0.45 V, and until the load mirror follows, the VTH side's current runs into
+G and lifts it some 0.1 V above VPRE, far enough that the gain-4 output beats
+the reference. The 24/0.5 tail on the 1/0.5 diode was kept.
 
 Held threshold
 --------------
@@ -545,3 +560,15 @@ references at DC) MISS still never rose. The clocked decision is therefore
 set by a current several times the reference, and MARGIN moves it by one
 reference only. The bench now holds the line at 0.78 V (9.1 references at
 DC), where MISS rises with MARGIN low and stays low with MARGIN high.
+
+Replica chain running through a clock stop
+------------------------------------------
+
+With the replica gain raised from 2 to 8 for the mirror gain of 4, the
+replica mirror's eight outputs kept drawing eight copies of the bank leakage
+through the return diode while the clock was stopped, and the standby
+current at ff_hot rose to 3.045 uA against 3 uA (2.916 uA from 100 ns after
+the stop; standby bench, drawn, sign-off run of 69067be). The replica cascode's gate
+now takes the stop detector's running signal instead of VPWR, so the chain
+stops in a clock stop and return_gate rests on its MIM. Standby fell to
+2.378 uA (2.224 uA late).

@@ -101,7 +101,7 @@ set devices {
     {Xreplica_out5        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_out6        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_out7        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
-    {Xreplica_cascode     n     2    0.13 2 -              replica      return_gate     VPWR         replica_drain}
+    {Xreplica_cascode     n     2    0.13 2 -              replica      return_gate     running      replica_drain}
     {Xreturn_diode        p     2    1    1 mirror_return  return       return_gate     return_gate  VPWR}
     {Xreturn_hold         c     6.8  9.4    1 -              caps         VPWR            -            return_gate}
     {Xreturn_out0         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
