@@ -175,6 +175,12 @@ Vml ML 0 {vdd}
 Vx xsense.x 0 {vdd/2}
 Vmiss MISS 0 0
 
+* hold G at VSS, as the DC discrimination bench does, so that the figure is
+* the reference alone and not the main mirror's lift of G in a full match
+Vgate_force gate_force 0 1
+Sgate xsense.g VSS gate_force 0 gate_switch
+.model gate_switch sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
 * bench clocks, 50 ps edges through 50 ohm, held high from 100 ns
 * Both start in evaluation, so the operating point is the settled DC state
 * and the clocked part shows only what clocking moves.

@@ -572,3 +572,14 @@ the stop; standby bench, drawn, sign-off run of 69067be). The replica cascode's 
 now takes the stop detector's running signal instead of VPWR, so the chain
 stops in a clock stop and return_gate rests on its MIM. Standby fell to
 2.378 uA (2.224 uA late).
+
+Clocked reference read with the mirror
+--------------------------------------
+
+With G preset to VPRE, the reference bench read the net current into X in a
+full match 0.9 ns into the evaluation, and there the main mirror still
+carried the lift of G from the clock edge, so the clocked figure came out at
+-2.04 to -0.21 times the held one (reference bench, every corner, sign-off
+run of 69067be). The bench now holds G at VSS through the same measuring
+switch as the DC discrimination bench, so both read the reference alone, and
+the clocked reference is 1.18 to 1.21 times the held one at every corner.

@@ -27,40 +27,61 @@ is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 
 ## Sense amplifier
 
-While CLK is low, ML is precharged, X is held at VPWR and PRESET holds FOOT,
-the mirror input MI and the mirror gate G at VSS. The match-line precharge
-is held until the search lines have risen (0.44 ns after the clock at ff_hot,
-0.96 ns at ss_hot), so the rising lines cannot lift the floating ML above the
-supply through the search devices' gate overlap. PRESET is released about
-0.3 ns after the clock rises at ss_hot (0.13 ns at ff_hot), once the tail
-current and the clocked foot's channel charge have settled. A PMOS pair then
-holds MI at a threshold VTH of about 40 to 60 mV, taken from an rppd resistor
-under the rhigh bias resistor, and drives G. A full match leaves MI under VTH
-and G low. A differing bit charges FOOT above VTH, the amplifier lifts G, and
-the cascode mirror copies the branch current into X at a gain of four.
+While CLK is low, ML is precharged, X is held at VPWR, PRESET holds FOOT and
+the mirror input MI at VSS, and the mirror gate G is joined to VPRE, a level
+at which the mirror input would carry an eighth of the reference and the
+mirror output, at its gain of four, about half of it. VPRE comes from a copy
+of the reference (five return outputs and four floor devices) into a
+diode-connected NMOS of the mirror input's length and eight times its width,
+so it tracks the corner. The match-line precharge is held until the search
+lines have risen (0.44 ns after the clock at ff_hot, 0.96 ns at ss_hot), so
+the rising lines cannot lift the floating ML above the supply through the
+search devices' gate overlap.
+
+PRESET follows CLK through one inverter, so FOOT, MI and G are released with
+the clock. The edge is kept quiet without a delay: a half-size dummy on CLKB
+beside the clocked foot takes back its channel charge, the tail's switch sits
+at its source, and VBP and the loop threshold VTH are held through precharge
+instead of being reset. A PMOS pair then holds MI at VTH, about 40 to 90 mV
+from an rppd resistor under the rhigh bias resistor, and drives G. A full
+match leaves MI under VTH and pulls G down from VPRE. A differing bit charges
+FOOT above VTH, the amplifier lifts G, and the cascode mirror copies the
+branch current into X at a gain of four.
 
 The reference into X is the sum of two parts. The replica part copies a bank
 of 80 off compare branches, one full match of leakage, through a replica
 amplifier regulated to the same VTH, a replica mirror of gain eight and a
 PMOS return mirror of gain five, so it is forty full-match leakages, matched
-to the main mirror's gain of four toward X. The floor part is a PMOS biased
-from the held bias VHOLD, and it keeps the reference up at the slow corner
-where leakage is smallest. The return outputs reach X through a PMOS cascode,
-so their drains hold still while X falls. A bias branch of the sense's own
-runs while CLK is high and makes the cascode gate VCAS, about 0.7 V under
-VPWR, and the floor bias, which VHOLD samples late in each evaluation. The
-replica gate RG and VHOLD are held on MIM capacitors through precharge.
-MARGIN switches in a second, identical return output with its own floor and
-cascode, whose gate takes VCAS while MARGIN is high and VPWR while it is low,
-so both parts double together. MISS is the NOR of X and CLKB, so it falls as
-soon as the clock does.
+to the main mirror's gain. The floor part is a PMOS biased from the held
+bias VHOLD, and it keeps the reference up at the slow corner where leakage is
+smallest. The return outputs reach X through a PMOS cascode, so their drains
+hold still while X falls. A bias branch of its own runs while CLK is high
+and makes the cascode gate VCAS, about 0.7 V under VPWR, and the floor bias,
+which VHOLD samples late in each evaluation. The replica gate RG and VHOLD
+are held on MIM capacitors through precharge. MARGIN switches in a second,
+identical return output with its own floor and cascode, whose gate takes
+VCAS while MARGIN is high and VPWR while it is low, so both parts double
+together. MISS is the NOR of X and CLKB, so it falls as soon as the clock
+does.
+
+A stop detector charges a ramp through a 0.15/3.5 PMOS while CLK is low and
+raises STOP about 6 ns after the last falling edge at ff_hot, and later at
+the slow corners, so only a clock stop and never a precharge phase sets it. STOP opens the VPRE generator's feed, the
+mirror outputs' foot and the replica chain's cascode, and the reference bias
+branch runs only while CLK is high, so in a clock stop the sense draws
+nothing beyond leakage and G, VPRE and the held nodes decay. The restart
+benches count the cycles of the wake-up.
 
 | Device | Size | Reason |
 |---|---|---|
-| main tail | 12/0.5 PMOS from the 1/0.5 bias diode | about 90 uA at ss_hot, so G can rise within the evaluation |
+| main tail | 24/0.5 PMOS from the 1/0.5 bias diode, 4/0.13 switch at its source | lifts G from VPRE within the evaluation; a 48-fold tail broke the noise case at ff_hot |
 | main pair | 9.6/0.5 PMOS | weak inversion, about 1.4 mV of offset |
-| pair loads | 8/0.5 NMOS | keep the MI-side device saturated at ff_hot |
-| mirror | 2/0.26 input, four 2/0.26 outputs, 1 um cascode | gain of four toward X, so X falls sooner |
+| pair loads | 4/0.26 NMOS | a quarter of the first cut's gate area on the pair's nodes |
+| foot dummy | 2/0.13 NMOS on CLKB, drain and source on MI | takes back the clocked foot's channel charge at the edge |
+| mirror | 2/0.26 input, four 2/0.26 outputs on an 8/0.13 foot, 2/0.13 cascode | gain of four toward X; the foot opens only in a clock stop |
+| G preset | 1/0.13 NMOS on PRESET to VPRE | restores G within one precharge after a miss |
+| VPRE generator | five 2/1 and four 0.8/2 PMOS into a 16/0.26 diode | the mirror input's current density at an eighth of the reference |
+| stop detector | 0.15/3.5 PMOS ramp, 0.15/0.5 and 0.3/0.13 inverters | STOP only after a low phase well beyond 2 ns |
 | replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
 | replica mirror | 2/0.26 NMOS, eight outputs | with the return mirror, forty full-match leakages |
 | return mirror | 2/1 PMOS, five outputs | gain of five into the cascode |
