@@ -25,13 +25,11 @@ Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 * hold the low line of bit 0 from the precharge before cycle 2 on
 * Bit 0 stores 1, so SLB0 meets the conducting storage device. The clocked
 * decision is set by the time X takes to reach the MISS threshold, not by the
-* sign of its net current. At tt a DC sweep of this line in a full match
-* (discrimination bench) puts the mirrored current at one reference (2.35 uA)
-* at 0.477 V and at two at 0.533 V, but in clocked use MISS first rises
-* between 0.72 V (16.8 uA DC) and 0.78 V (21.4 uA DC). At 0.78 V MISS rises
-* 1.6 ns after CLK with MARGIN low, and with MARGIN high it reaches only
-* 0.28 V by the falling edge. The level is valid at tt only.
-.param margin_level = 0.78
+* sign of its net current, so the level comes from a clocked sweep at tt on
+* the drawn sense: at 0.68 V the first MARGIN-low cycle is latched as a
+* match, at 0.74 V the MARGIN-high cycles are latched as misses, and 0.71 V
+* lies between. The level is valid at tt only.
+.param margin_level = 0.71
 Vlevel level 0 {margin_level}
 Vlevel_on level_on 0 pwl(0 0 9n 0 9.05n 1)
 Slevel SLB0 level level_on 0 level_switch

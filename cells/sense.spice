@@ -140,10 +140,13 @@ Xmi_preset MI PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 * regulate MI
 * PMOS pair, because its gates work near VSS. MI is held at VTH, so the
 * mirror input works with 60 mV across it and a full match pulls G down.
-* The 6/0.5 tail mirrors the bias six times. Its switch sits at the source,
-* so no node charged to VPWR in precharge empties into the pair at the edge.
-Xtail_main_switch tail_main_source CLKB VPWR VPWR sg13_lv_pmos w=4u l=0.13u
-Xtail_main_source tail_main VBP tail_main_source VPWR sg13_lv_pmos w=24u l=0.5u
+* The 12/0.5 tail mirrors the bias twelve times. Twice that was faster but
+* lifted the idle mirror output at ff_hot to a reference, because the 4/0.26
+* loads then push the MI-side device out of saturation. Its switch sits at
+* the source, so no node charged to VPWR in precharge empties into the pair
+* at the edge.
+Xtail_main_switch tail_main_source CLKB VPWR VPWR sg13_lv_pmos w=2u l=0.13u
+Xtail_main_source tail_main VBP tail_main_source VPWR sg13_lv_pmos w=12u l=0.5u
 Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
 * 4/0.26 loads hold pair_main low enough for the MI-side device, with a

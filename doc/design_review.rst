@@ -475,9 +475,10 @@ The figures of those runs stand in the README.
    * - 20
      - A tail within the power share cannot lift G from VPRE in its slot
      - blocking
-     - G starts at VPRE, the loads are 4/0.26, and the tail is 24/0.5 from the
-       1/0.5 bias diode; a larger tail breaks the noise case at ff_hot, so the
-       loop speed stays open
+     - G starts at VPRE and the loads are 4/0.26; the tail stays 12/0.5 from
+       the 1/0.5 bias diode, because twice that lifted the idle mirror output
+       at ff_hot and four times broke the noise case, so the loop speed stays
+       open
      - headroom bench (loop_speed row at ss_hot and sf_cold); power bench by
        block at tt
    * - 21

@@ -436,9 +436,18 @@ added the miss came to 1.634 ns, because the held VBP rises from 0.25 to
 0.44 V through the evaluation and the 12/0.5 tail then gives G only about
 16 uA. A 24/0.5 tail behind a 4 um switch brought it to 1.416 ns (1.446 ns
 with the held match-line precharge and the layout that carries it), at a
-noise-case MISS peak of 0.073 to 0.092 V at ff_hot. A faster loop needs
-either much less capacitance on G or an amplifier that steers its whole tail
-with tens of millivolts on MI.
+noise-case MISS peak of 0.073 to 0.092 V at ff_hot, and it gave 0 errors in
+the function bench at every corner. It was not kept: in the discrimination
+bench at ff_hot the mirror output with no match-line current rose to 0.31 to
+0.93 of the reference over 30 samples, and the reference over the full-match
+leakage fell to 0.56 (mean less three sigma, against 2; sign-off run of
+69067be). The larger tail lifts the loads' node until the MI-side pair
+device leaves saturation, as the first cut's 2/0.26 loads did. 8/0.26 loads
+brought the ratio back only to 1.22 and the idle output to 0.31. The 12/0.5
+tail stays, at 1.657 ns, with the leakage ratio at 3.91 and the idle output
+at 0.135 (discrimination bench, ff_hot, 30 samples, drawn). A faster loop
+needs either much less capacitance on G or an amplifier that steers its
+whole tail with tens of millivolts on MI.
 
 Tail mirrored 48 times
 ----------------------
@@ -449,7 +458,7 @@ in every full match (MISS 1.354 V, noise_margin bench, drawn). The tail's
 wake-up at the clock edge charges the load diode's node from about 0.2 to
 0.45 V, and until the load mirror follows, the VTH side's current runs into
 G and lifts it some 0.1 V above VPRE, far enough that the gain-4 output beats
-the reference. The 24/0.5 tail on the 1/0.5 diode was kept.
+the reference.
 
 Held threshold
 --------------

@@ -67,8 +67,8 @@ set devices {
     {Xclocked_foot        n     4    0.13 4 -              main         FOOT            CLK          MI}
     {Xfoot_dummy          n     2    0.13 2 -              main         MI              CLKB         MI}
     {Xmi_preset           n     0.5  0.13 1 -              main         MI              PRESET       VSS}
-    {Xtail_main_switch    p     4    0.13 4 -              pair_main    tail_main_source CLKB         VPWR}
-    {Xtail_main_source    p     24   0.5  12 -             pair_main    tail_main       VBP          tail_main_source}
+    {Xtail_main_switch    p     2    0.13 2 -              pair_main    tail_main_source CLKB         VPWR}
+    {Xtail_main_source    p     12   0.5  6  -             pair_main    tail_main       VBP          tail_main_source}
     {Xpair_main_mi        p     9.6  0.5  1 pair_main      pair_main    pair_main       MI           tail_main}
     {Xpair_main_ref       p     9.6  0.5  1 pair_main      pair_main    G               VTH          tail_main}
     {Xload_main_diode     n     4    0.26 2 -              loads        pair_main       pair_main    VSS}

@@ -74,7 +74,7 @@ benches count the cycles of the wake-up.
 
 | Device | Size | Reason |
 |---|---|---|
-| main tail | 24/0.5 PMOS from the 1/0.5 bias diode, 4/0.13 switch at its source | lifts G from VPRE within the evaluation; a 48-fold tail broke the noise case at ff_hot |
+| main tail | 12/0.5 PMOS from the 1/0.5 bias diode, 2/0.13 switch at its source | twice the tail was faster but lifted the idle mirror output at ff_hot, four times broke the noise case |
 | main pair | 9.6/0.5 PMOS | weak inversion, about 1.4 mV of offset |
 | pair loads | 4/0.26 NMOS | a quarter of the first cut's gate area on the pair's nodes |
 | foot dummy | 2/0.13 NMOS on CLKB, drain and source on MI | takes back the clocked foot's channel charge at the edge |
