@@ -33,9 +33,11 @@ Xmiss_wire MISS VSS cparasitic c=5f
 Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 
 * ngspice's default reltol of 1e-3, which more than halves the run; PASS rose at
-* the end at ss_hot as at 1e-4 and not before
+* the end at ss_hot as at 1e-4 and not before. The 50 ps step limit is needed
+* at sf_cold, where a 100 ps limit stopped the run 0.88 ns in with a timestep
+* too small on the clock driver's inverted clock.
 .option method=gear reltol=1e-3
-.tran 20p 92n 0 100p
+.tran 20p 92n 0 50p
 
 * PASS rises at the falling edge of the 21st cycle, 88 ns, and never before
 .meas tran pass_early_v max v(PASS) from=1n to=87.5n

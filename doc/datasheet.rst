@@ -36,7 +36,7 @@ Block diagram
 
    TEST, CLK, MISS ──► mudtagmatch_sequencer ──► SEQ_WE, SEQ_SL, SEQ_SLB, SEQ_WDATA, PASS
 
-The drawn sense amplifier is shown below (41.3 × 114.2 um). Its mirror,
+The drawn sense amplifier is shown below (41.1 × 152.2 um). Its mirror,
 amplifier pairs and return-mirror outputs are placed in common centroid with
 dummies, and a substrate tie ring closes the cell.
 
@@ -177,15 +177,16 @@ Operation
 
 While CLK is low the row precharges. ML is pulled to VPWR and held there until
 the search lines have risen in the next evaluation, X is held high,
-FOOT and the mirror nodes are held at VSS, the search lines are low and MISS
+FOOT and the mirror input are held at VSS, the mirror gate is held at a
+preset level that tracks the corner, the search lines are low and MISS
 is low. You set up the next operation in this phase. TAG, TAGB, WDATA and WE
 may change from 0.3 ns after CLK falls and must be settled 0.3 ns before it
 rises. MARGIN must change only while CLK is low.
 
 When CLK rises the row evaluates. In a search (WE low) the search drivers
 raise SL or SLB on every bit, and a bit that differs from its stored value
-opens one compare branch. The sense releases FOOT about 0.3 ns after the
-clock edge at ss_hot, and if a branch conducts, X falls and MISS rises. MISS must be
+opens one compare branch. The sense releases FOOT with the clock edge, and if
+a branch conducts, X falls and MISS rises. MISS must be
 high before CLK falls, because the latch that reads it samples at the falling
 edge. MISS falls with CLK, since it is the NOR of X and the inverted clock.
 In a write (WE high) the word on WDATA is written into the cells while CLK is
@@ -291,24 +292,23 @@ the self-test again, you take TEST low and raise it again.
 Restart count
 ~~~~~~~~~~~~~
 
-The sense holds its replica gate and tail bias on MIM capacitors through
-precharge. After power-up or a long clock stop these held nodes can sit
-anywhere between the rails, and the first results are wrong until they have
+The sense holds its replica gate, its floor bias, its loop threshold and its
+tail bias on MIM capacitors through precharge. A clock stop of more than
+about 6 ns raises the sense's own STOP signal, which turns off the VPRE
+generator, the mirror outputs and the replica chain, so these nodes decay in
+a long stop. After power-up or a long clock stop they can sit anywhere
+between the rails, and the first results could be wrong until they have
 settled. The sequencer therefore waits 12 cycles, the count that the restart
 rows allow, before its first write. In normal use, give the row at least the
 same 12 cycles of running clock after a clock stop before you rely on MISS.
 
 The restart testbenches start the row from the held nodes at either rail
 (and from a charged replica foot) and count the cycles until every later
-result is correct. Their figures are in the restart rows below. The 12-cycle
-wait covers the restart at tt, ff_hot, fs_hot and sf_cold (0 and 3
-cycles). At ss_hot every miss is latched as a match by the testbench's latch
-at the falling edge, so no restart count could be read there. The
-self_test testbench runs the whole self-test on transistors, with the routed
-sequencer on the PDK's cell SPICE driving the row: PASS rose at the end and
-never before at every corner (CI sign-off run of b44f355). Note that the
-sequencer's own MISS latch closes later than the testbench latch, so the
-self-test passes at ss_hot where the function testbench counts late misses.
+result is correct. Their figures are in the restart rows below: every result
+was correct from the first cycle at every corner. The self_test testbench
+runs the whole self-test on transistors, with the routed sequencer on the
+PDK's cell SPICE driving the row, and PASS rose at the end and never before
+at every corner.
 
 Electrical characteristics
 --------------------------
@@ -318,37 +318,40 @@ Electrical characteristics
 ``cparasitic`` wire estimates. Mismatch rows use 30 fixed-seed samples.
 
 Every row comes from the sign-off run of one clean-clone CI run of commit
-b44f355 (``.ci/run``, which ends in ``signoff run signoff/mudtagmatch.toml``),
-37.6 minutes on 8 cores. Where a figure is unmet, the row says so with its
-figure.
+b5dbbf5 (``.ci/run``, which ends in ``signoff run signoff/mudtagmatch.toml``),
+unless it names another run. Where a figure is unmet, the row says so with
+its figure.
 
 .. csv-table::
    :header: Parameter, Limit, Figure, Corner, Netlist, Run, Status
    :widths: 24, 10, 20, 10, 9, 15, 12
 
-   "Miss delay, CLK to MISS at 50 %, one far-end branch, after a write that flips every bit", ≤ 1.2 ns (stretch ≤ 0.8 ns), 1.814 ns, ss_hot, extracted, "CI sign-off run of b44f355, miss_delay bench", unmet
-   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 22 at ss_hot", every corner, extracted, "CI sign-off run of b44f355, function bench", unmet at ss_hot
-   "Wrong results with inputs at and outside their rules", 0, "0 at tt, ff_hot, fs_hot and sf_cold, 6 at ss_hot", every corner, extracted, "CI sign-off run of b44f355, inputs bench", unmet at ss_hot
-   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 80, ss_hot, extracted, "CI sign-off run of b44f355, margin bench", unmet (stretch)
-   "Highest MISS in a full match with one low search line at 0.24 V DC", ≤ 0.132 V, 0.079 V, ff_hot, extracted, "CI sign-off run of b44f355, noise_margin bench", met
-   "Branch current over reference, mean less 3 sigma", ≥ 2, 9.83, ss_hot, extracted, "CI sign-off run of b44f355, discrimination bench", met
-   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 4.40, ff_hot, extracted, "CI sign-off run of b44f355, discrimination bench", met
-   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, "0.119 at ff_hot, 0.071 at fs_hot, 0.029 at ss_hot", "ff_hot, fs_hot, ss_hot", extracted, "CI sign-off run of b44f355, discrimination bench", unmet at ff_hot
-   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.962 to 2.039, tt, extracted, "CI sign-off run of b44f355, discrimination bench", met
-   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.522 mW (search drivers 0.262, sense 0.183, clock 0.077, idle sequencer behind its switch 0.000002)", tt, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b44f355, power bench", unmet
-   "Standby current, clock stopped in precharge", ≤ 3 uA, "2.43 uA, the sequencer behind its switch included", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b44f355, standby bench", met
-   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.151 to 0.194 V, highest at tt", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b44f355, headroom bench", met
-   "Far search line at 80 % to 80 % of the branch current in the mirror", ≤ 0.3 ns, "0.893 ns at ss_hot, 0.643 ns at sf_cold", "ss_hot, sf_cold", extracted, "CI sign-off run of b44f355, headroom bench", unmet
-   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.384 ns at tt, 0.694 ns at ss_hot, 0.561 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b44f355, headroom bench", unmet at ss_hot and sf_cold
-   "Overshoot of the mirrored current after steps into FOOT", ≤ 20 %, "11.2 to 22.8 %, highest at fs_hot", every corner, extracted, "CI sign-off run of b44f355, stability bench", unmet at ff_hot and fs_hot
-   "Drift of the mirrored current at the end of each step", ≤ 2 %, "0.071 % at fs_hot, the highest", every corner, extracted, "CI sign-off run of b44f355, stability bench", met
-   "Reference in a 250 MHz evaluation over the reference with CLK held high", 0.75 to 1.25, "0.281 at ff_hot to 1.813 at tt", every corner, extracted, "CI sign-off run of b44f355, reference bench", unmet
-   "Cycles to correct results after a restart from the low held state", ≤ 12, "0 at every corner but ss_hot, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "CI sign-off run of b44f355, restart_low bench", unmet at ss_hot
-   "Cycles to correct results after a restart from the high held state", ≤ 12, "0 at tt, ff_hot and fs_hot, 3 at sf_cold, 17 (every cycle of the bench) at ss_hot", every corner, extracted, "CI sign-off run of b44f355, restart_high bench", unmet at ss_hot
-   "Model far-end miss delay against the extracted transistors", ≤ 15 %, "0.8 to 8.1 %, highest at ff_hot; 5.4 % at ss_hot (model 1.717 ns, transistors 1.814 ns)", every corner, "model and extracted", "CI sign-off run of b44f355, model bench", met
-   "Self-test on transistors: PASS at the end, and its highest before, as shares of VDD", "≥ 0.9, ≤ 0.1", "0.998 or more at every corner; at most 0.034 before, at ff_hot", every corner, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b44f355, self_test bench", met
-   "Sequencer bench failures and unknowns after reset", "0, 0", "0, 0", none, logic, "CI sign-off run of b44f355, sequencer_bench", met
-   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of b44f355, sequencer_flow", met
+   "Miss delay, CLK to MISS at 50 %, one far-end branch, after a write that flips every bit", ≤ 1.2 ns (stretch ≤ 0.8 ns), 1.657 ns (1.447 ns with the schematic sense), ss_hot, extracted, "CI sign-off run of b5dbbf5, miss_delay bench", unmet
+   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, 0, every corner, extracted, "CI sign-off run of b5dbbf5, function bench", met
+   Wrong results with inputs at and outside their rules, 0, 0, every corner, extracted, "CI sign-off run of b5dbbf5, inputs bench", met
+   Wrong full matches after eight far-end misses of each branch polarity, 0, 0, every corner, extracted, "CI sign-off run of b5dbbf5, consecutive_miss bench", met
+   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 0, ss_hot, extracted, "CI sign-off run of b5dbbf5, margin bench", met
+   Highest MISS in a full match with one low search line at 0.24 V DC, ≤ 0.132 V, 0.016 V, ff_hot, extracted, "CI sign-off run of b5dbbf5, noise_margin bench", met
+   Rise of G and drop of X in that full match, "≤ 0.01 V, ≤ 0.1 V", "0.036 V and 0.118 V at ff_hot, 0.035 V and 0.118 V at fs_hot", "ff_hot, fs_hot", extracted, "CI sign-off run of b5dbbf5, noise_margin bench", unmet
+   "Highest ML in a full match, against the 1.65 V gate rating", ≤ 1.65 V, 1.427 V, "ff_hot, fs_hot", extracted, "CI sign-off run of b5dbbf5, noise_margin bench", met
+   "Branch current over reference, mean less 3 sigma", ≥ 2, 10.8, ss_hot, extracted, "CI sign-off run of b5dbbf5, discrimination bench", met
+   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 3.91, ff_hot, extracted, "CI sign-off run of b5dbbf5, discrimination bench", met
+   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, "0.236 at ss_hot, 0.135 at ff_hot, 0.087 at fs_hot", "ff_hot, fs_hot, ss_hot", extracted, "CI sign-off run of b5dbbf5, discrimination bench", unmet at ss_hot and ff_hot
+   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.956 to 2.042, tt, extracted, "CI sign-off run of b5dbbf5, discrimination bench", met
+   Clocked reference over the reference with CLK held high, 0.75 to 1.25, 1.18 to 1.21, every corner, extracted, "CI sign-off run of b5dbbf5, reference bench", met
+   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.505 mW (search drivers 0.256, sense 0.156, clock 0.093, idle sequencer behind its switch 0.000002)", tt, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b5dbbf5, power bench", unmet
+   "Standby current, clock stopped in precharge, 20 to 40 ns and 100 to 120 ns after the stop", ≤ 3 uA, "2.35 uA and 2.21 uA, the sequencer behind its switch included", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b5dbbf5, standby bench", met
+   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.252 V at tt, 0.201 V at ss_hot, 0.189 V at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b5dbbf5, headroom bench", unmet at tt and ss_hot
+   Far search line at 80 % to 80 % of the branch current in the mirror, ≤ 0.3 ns, "0.925 ns at ss_hot, 0.811 ns at sf_cold", "ss_hot, sf_cold", extracted, "CI sign-off run of b5dbbf5, headroom bench", unmet
+   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.411 ns at tt, 0.709 ns at ss_hot, 0.596 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b5dbbf5, headroom bench", unmet at ss_hot and sf_cold
+   "G 50 ps before each rising edge after a search, highest less lowest", ≤ 0.02 V, "0.022 V at ss_hot, 0.006 to 0.009 V elsewhere", every corner, extracted, "CI sign-off run of b5dbbf5, consecutive_miss bench", unmet at ss_hot
+   Overshoot of the mirrored current after steps into FOOT, ≤ 20 %, "9.6 to 19.8 %, highest at fs_hot", every corner, extracted, "CI sign-off run of b5dbbf5, stability bench", met
+   Drift of the mirrored current at the end of each step, ≤ 2 %, "0.064 % at fs_hot, the highest", every corner, extracted, "CI sign-off run of b5dbbf5, stability bench", met
+   Cycles to correct results after a restart from the low or the high held state, ≤ 12, 0, every corner, extracted, "CI sign-off run of b5dbbf5, restart_low and restart_high benches", met
+   Model far-end miss delay against the extracted transistors, ≤ 15 %, "2.6 to 5.6 %, highest at ff_hot", every corner, model and extracted, "CI sign-off run of b5dbbf5, model bench", met
+   "Self-test on transistors: PASS at the end, and its highest before, as shares of VDD", "≥ 0.9, ≤ 0.1", "0.998 or more at every corner; at most 0.034 before, at ff_hot", every corner, "extracted, sequencer on the kit's cell SPICE", "signoff sim of the self_test bench with its 50 ps step limit at tt, ss_hot, ff_hot and fs_hot, and a copy of the CI deck of b5dbbf5 with that limit at sf_cold", met
+   Sequencer bench failures and unknowns after reset, "0, 0", "0, 0", none, logic, "CI sign-off run of b5dbbf5, sequencer_bench", met
+   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of b5dbbf5, sequencer_flow", met
 
 Plots
 -----

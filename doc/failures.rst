@@ -592,3 +592,25 @@ carried the lift of G from the clock edge, so the clocked figure came out at
 run of 69067be). The bench now holds G at VSS through the same measuring
 switch as the DC discrimination bench, so both read the reference alone, and
 the clocked reference is 1.18 to 1.21 times the held one at every corner.
+
+Self-test run stopped at sf_cold
+--------------------------------
+
+With the revised sense, the self_test bench at sf_cold stopped 0.88 ns into
+the run with a timestep too small on the clock driver's inverted clock, at a
+100 ps step limit and reltol 1e-3 (CI run of b5dbbf5), so the row had no
+figure there. A 50 ps step limit lets it run through: PASS ends at 0.9998
+VDD and stays under 0.0023 VDD before (a copy of that run's deck, sf_cold).
+
+VPRE generator's diode as a planted fault
+-----------------------------------------
+
+The first planted fault for the preset drew the VPRE generator's diode at
+the mirror input's own size (2/0.26 instead of 16/0.26). It raised G before
+each rising edge by about 70 mV (0.355 against 0.285 V at ss_hot), but the
+amplifier still pulled G down in every full match, so the consecutive_miss
+bench gave no wrong result at any corner, the noise case's MISS stayed at
+0.020 V at ff_hot, and the only rows it moved (gate_restored, noise_x_drop)
+fail already (fault run of the CI run of b5dbbf5, and signoff sim of the
+patched copy). The fault was replaced by gate_preset_clock, the preset
+switch's gate taken from CLK, which the input_cases row catches.

@@ -125,7 +125,7 @@ $SIGNOFF_NETLIST, so the sense is the extracted one.
      - sense_dc with the kit's mismatch sections, seeds 1 to 8
      - SIGMA_BRANCH, SIGMA_LEAK, SIGMA_REF, SIGMA_MIRROR
 
-The main mirror's ratio (MIRROR_RATIO = 1) and MARGIN's factor
+The main mirror's ratio (MIRROR_RATIO = 4) and MARGIN's factor
 (MARGIN_FACTOR = 2) are the design's values, because no block run measures
 them. Note that the mirror output is never measured, so a mirror drawn away
 from its ratio moves the transistor delay and not the model's.
@@ -169,14 +169,12 @@ missed or a spurious MISS.
 Results
 -------
 
-Each corner was run once with ``signoff sim signoff/mudtagmatch.toml model
---corner NAME``, the sense extracted from its drawn layout and the rest of the
-row on its schematic, two corners at a time on two cores. These runs used
-the sense with the 1.2/0.26 G diode that was later dropped (Design failures,
-section Wider G diode); on the sense as it stands, ss_hot gives an error of
-5.4 % (model 1.717 ns, transistors 1.814 ns). Delays are CLK at
-50 % to MISS at 50 % for the miss at bit 39. The spread is over the 16
-mismatch seeds, and the row's limit on the error is the specification's 15 %.
+Each corner comes from the model bench of the CI sign-off run of commit
+b5dbbf5, the sense extracted from its drawn layout and the rest of the row on
+its schematic, with the mirror gain of 4 that the model takes as
+MIRROR_RATIO. Delays are CLK at 50 % to MISS at 50 % for the miss at bit 39.
+The spread is over the 16 mismatch seeds, and the row's limit on the error is
+the specification's 15 %.
 
 .. list-table::
    :header-rows: 1
@@ -191,53 +189,53 @@ mismatch seeds, and the row's limit on the error is the specification's 15 %.
      - Branch over reference
      - Command (s)
    * - tt
-     - 1.001
-     - 1.034
-     - 3.2
-     - 0.067
-     - 1.019
-     - 21.7
-     - 169
+     - 1.078
+     - 1.122
+     - 3.9
+     - 0.071
+     - 1.119
+     - 4.6
+     - 158
    * - ss_hot
-     - 1.779
-     - 1.875
-     - 5.1
-     - 0.131
-     - 1.820
-     - 13.9
-     - 189
-   * - ff_hot
-     - 0.765
-     - 0.705
-     - 8.5
-     - 0.046
-     - 0.798
-     - 13.5
-     - 172
-   * - sf_cold
-     - 1.366
-     - 1.429
-     - 4.4
+     - 1.614
+     - 1.657
+     - 2.6
      - 0.115
-     - 1.384
-     - 19.1
-     - 180
+     - 1.666
+     - 3.8
+     - 148
+   * - ff_hot
+     - 0.847
+     - 0.898
+     - 5.6
+     - 0.044
+     - 0.884
+     - 4.5
+     - 140
+   * - sf_cold
+     - 1.364
+     - 1.416
+     - 3.7
+     - 0.121
+     - 1.430
+     - 3.3
+     - 155
    * - fs_hot
-     - 0.869
-     - 0.856
-     - 1.5
+     - 0.953
+     - 1.007
+     - 5.3
      - 0.050
-     - 0.900
-     - 15.6
-     - 159
+     - 0.989
+     - 5.1
+     - 160
 
 The whole-row run takes about half of each command's time.
 
 Planted fault
 -------------
 
-tests/faults/mirror_out_half.patch draws the main mirror output Xmirror_out at
-half its width in the schematic and in the layout script. The
+tests/faults/mirror_out_half.patch draws the four main mirror outputs at
+half their width in the schematic and in the layout script. The
 [[fault]] entry mirror_out_half expects the model_agreement row to fail.
 
 The patched copy was run once at every corner with signoff sim (schematic
@@ -278,8 +276,7 @@ Limits of the model
 -------------------
 
 The reference is the DC one with the clock held high. The clocked reference
-differs from it by 0.41 to 1.83 (reference_clocked row), which moves the
-comparison stage little because the branch is 13 to 22 references. The sigmas
+is 1.18 to 1.21 times it (reference_clocked row). The sigmas
 come from 8 samples, so they are known to about a quarter of their value.
 SATURATION_GAIN comes from a device of the mirror input's size alone, not from
 the drawn mirror.

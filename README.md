@@ -95,43 +95,54 @@ benches count the cycles of the wake-up.
 ## Results
 
 Every figure below comes from one `signoff run signoff/mudtagmatch.toml` on a
-clean clone of this design (the CI run of commit b44f355), with the sense
+clean clone of this design (the CI run of commit b5dbbf5), with the sense
 extracted from its drawn layout and the rest of the row on its schematic
-with the kit's `cparasitic` wire estimates. Mismatch rows use 30 fixed-seed
-samples. The row does its job at tt, ff_hot, fs_hot and sf_cold. At ss_hot
-MISS rises about 1.6 ns after the clock, later than its 1.2 ns limit. signoff's own table labels
-every row "on the schematic", also those it simulates with the extracted sense.
+with the kit's `cparasitic` wire estimates, unless the row names another
+run. Mismatch rows use 30 fixed-seed samples. The row gives every result
+right at every corner, in the function, inputs, margin, consecutive-miss and
+restart benches, but at ss_hot MISS rises 1.657 ns after the clock, later
+than its 1.2 ns limit (1.814 ns before the revision), and the latch still
+reads it in time because it samples at the falling edge. signoff's own
+table labels every row "on the schematic", also those it simulates with the
+extracted sense.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
-| function_typical | 0 errors | 0 errors in 100 searches | function, tt | met |
-| function | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 22 at ss_hot | function, every corner | open |
-| miss_delay | ≤ 1.2 ns | 1.565 ns | miss_delay, ss_hot | open |
-| noise_margin | ≤ 0.132 V | 0.023 V at ff_hot, 0.020 V at fs_hot | noise_margin, ff_hot | met |
-| discrimination_branch | ≥ 2 (mean − 3σ) | 9.8 | discrimination, ss_hot | met |
-| discrimination_leak | ≥ 2 (mean − 3σ) | 3.50 | discrimination, ff_hot | met |
-| power | ≤ 0.4 mW | 0.469 mW (search 0.258, sense 0.125, clock 0.086, idle sequencer behind its switch 0.000002) | power, tt | open |
-| standby | ≤ 3 uA | 2.75 uA with the routed sequencer behind its power switch | standby, ff_hot | met |
-| input_cases (own) | 0 errors | 0 at tt, ff_hot, fs_hot, sf_cold; 6 at ss_hot | inputs, every corner | open |
-| foot_at_miss (own) | ≤ 0.2 V | 0.199 V at ss_hot, 0.188 V at sf_cold | headroom, tt, ss_hot, sf_cold | met |
-| loop_speed (own) | ≤ 0.3 ns | 0.905 ns at ss_hot, 0.772 ns at sf_cold | headroom | open |
-| foot_rise (own) | ≤ 0.55 ns | 0.690 ns at ss_hot, 0.576 ns at sf_cold | headroom | open |
-| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.115 at ff_hot | discrimination | open |
-| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.962 to 2.039 at tt; 1.951 to 2.049 at the other corners, run outside sign-off | discrimination, tt | met |
-| loop_overshoot (own) | ≤ 20 % | 17.3 % at tt, 19.0 % at ff_hot, 19.98 % at fs_hot | stability, every corner | met at the corners run |
-| loop_settled (own) | ≤ 2 % | 0.065 % or less at tt, ff_hot and fs_hot | stability, every corner | met |
-| reference_clocked (own) | 0.75 to 1.25 | 0.28 to 1.81 | reference, every corner | open |
-| restart_low, restart_high (own) | ≤ 12 cycles | 0 at ss_hot and ff_hot | restart benches | met at the corners run |
-| model_agreement | ≤ 15 % | 0.8 to 8.1 %, highest at ff_hot | model, every corner | met |
+| function_typical, function | 0 errors | 0 at every corner | function | met |
+| miss_delay | ≤ 1.2 ns | 1.657 ns (1.447 ns with the schematic sense) | miss_delay, ss_hot | open |
+| miss_delay_stretch | ≤ 0.8 ns | 1.657 ns | miss_delay, ss_hot | stretch, unmet |
+| margin_detect (stretch) | 0 undetected | 0 of 80 | margin, ss_hot | met |
+| noise_margin | ≤ 0.132 V | 0.016 V at ff_hot | noise_margin, ff_hot | met |
+| discrimination_branch | ≥ 2 (mean − 3σ) | 10.8 | discrimination, ss_hot | met |
+| discrimination_leak | ≥ 2 (mean − 3σ) | 3.91 | discrimination, ff_hot | met |
+| power | ≤ 0.4 mW | 0.505 mW (search 0.256, sense 0.156, clock 0.093, idle sequencer behind its switch 0.000002) | power, tt | open |
+| standby | ≤ 3 uA | 2.35 uA with the routed sequencer behind its power switch | standby, ff_hot | met |
+| standby_late (own) | ≤ 3 uA | 2.21 uA from 100 ns after the stop | standby, ff_hot | met |
+| input_cases (own) | 0 errors | 0 at every corner | inputs | met |
+| consecutive_miss (own) | 0 errors | 0 at every corner | consecutive_miss | met |
+| gate_restored (own) | ≤ 0.02 V | 0.022 V at ss_hot, 0.006 to 0.009 V elsewhere | consecutive_miss | open |
+| noise_gate_lift (own) | ≤ 0.01 V | 0.036 V at ff_hot, 0.035 V at fs_hot | noise_margin | open |
+| noise_x_drop (own) | ≤ 0.1 V | 0.118 V at ff_hot and fs_hot | noise_margin | open |
+| ml_overshoot (own) | ≤ 1.65 V | 1.427 V (1.607 V before the revision) | noise_margin, ff_hot and fs_hot | met |
+| foot_at_miss (own) | ≤ 0.2 V | 0.252 V at tt, 0.201 V at ss_hot, 0.189 V at sf_cold | headroom | open |
+| loop_speed (own) | ≤ 0.3 ns | 0.925 ns at ss_hot, 0.811 ns at sf_cold | headroom | open |
+| foot_rise (own) | ≤ 0.55 ns | 0.411 ns at tt, 0.709 ns at ss_hot, 0.596 ns at sf_cold | headroom | open |
+| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.236 at ss_hot, 0.135 at ff_hot, 0.087 at fs_hot | discrimination | open |
+| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.956 to 2.042 | discrimination, tt | met |
+| margin_decision (own) | 0 errors | 0, one low search line held at 0.71 V | margin_threshold, tt | met |
+| loop_overshoot (own) | ≤ 20 % | 9.6 to 19.8 %, highest at fs_hot | stability, every corner | met |
+| loop_settled (own) | ≤ 2 % | 0.064 % or less | stability, every corner | met |
+| reference_clocked (own) | 0.75 to 1.25 | 1.18 to 1.21 | reference, every corner | met |
+| restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner | restart benches | met |
+| model_agreement | ≤ 15 % | 2.6 to 5.6 %, highest at ff_hot | model, every corner | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failed checks, 0 unknown outputs | sequencer_bench | met |
 | sequencer setup, hold, route | ≥ 0 ns, 0 | 0.120 ns setup, 0.011 ns hold, 0 violations | sequencer_flow | met |
-| self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | 0.998 VDD or more at every corner, at most 0.034 VDD before | self_test, every corner | met |
+| self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | 0.998 VDD or more at the end at every corner, at most 0.034 VDD before; sf_cold and the 50 ps step limit from later runs (see below) | self_test, every corner | met |
 
 Each open row stands in `signoff/pending` with its figure and the analysis,
 and CI prints that list. doc/failures.rst records the designs that were tried
 and why they were left, and doc/design_review.rst keeps the reviews of the
-plan and of the sense with the run that covers each finding, and the
-waveforms of the far-end miss at ss_hot.
+plan and of the sense with the run that covers each finding.
 
 ## Drawn sense
 
@@ -140,28 +151,36 @@ generators, with explicit wires and no router. The mirror, the amplifier
 pairs, the replica mirror and the return-mirror outputs are placed in common
 centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
-directly above their NMOS, and the trunks of the delay chain and of G, X, MI,
-PRESET and MISS are placed first, next to their rows. The cell is
-41.3 × 126.7 um (5,226 um² of drawn area by the LVS report).
+directly above their NMOS, and the trunks of G, X, MI, PRESET and MISS are
+placed first, next to their rows. The floors, the VPRE generator, the
+reference bias and the long bias sinks have rows of their own, so that no row
+passes about 40 um and every N+ area stays within 20 um of the tie ring. The
+cell is 41.1 × 152.2 um (6,256 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
-the kit's deck, LVS against cells/sense.spice (246 devices), and the
-discrimination bench on the extracted netlist with its own rows. It ends
-SIGNOFF PASS, with a branch ratio of 11.2 at ss_hot and a leakage ratio of
-3.6 at ff_hot, each mean less three sigma over 30 samples, and a MARGIN
-ratio of 2.001 to 2.006 at the nominal point. The extracted wire capacitance on the nets that set the
-speed is listed below (extracted netlist of that run).
+the kit's deck, LVS against cells/sense.spice (260 devices after parallel
+devices are merged), and the discrimination bench on the extracted netlist
+with its own rows. It ends SIGNOFF PASS on commit 6549aa0, and both of its
+planted faults are caught. The far-end miss at ss_hot takes 1.657 ns drawn
+and 1.447 ns on the schematic (miss_delay bench with and without
+`--schematic`, commit 6549aa0), so the drawing costs 0.21 ns, against 0.6 ns
+for the first drawn core and an aim of 0.15 ns. The extracted wire
+capacitance on the nets that set the speed is listed below (extracted netlist
+of that run).
 
 | Net | Wire (fF) | Net | Wire (fF) |
 |---|---|---|---|
-| G | 13.1 | clk_delay1 | 3.5 |
-| MI | 9.7 | clk_delay2 | 4.4 |
-| PRESET | 6.0 | sample_delay_b | 3.5 |
-| X | 7.2 | miss_stack | 2.4 |
-| MISS | 4.9 | MARGIN_B | 3.0 |
-| reference_drain | 24.2 | VCAS | 19.2 |
+| G | 12.0 | VTH | 26.1 |
+| MI | 11.0 | VPRE | 34.6 |
+| X | 12.0 | reference_drain | 30.6 |
+| MISS | 5.7 | margin_drain | 28.3 |
+| PRESET | 6.6 | VCAS | 22.9 |
+| tail_main | 14.8 | ml_release | 6.9 |
+
+reference_drain and margin_drain sit behind the cascodes, so their wire no
+longer loads X as it falls.
 
 `make rules` measures two kit rules that the KLayout deck leaves to the
 designer: every part of an N+ area outside a well lies within 20 um of a
@@ -171,33 +190,36 @@ checks it on small layouts drawn in the test, one of each rule violated
 among them.
 
 Two planted faults are run in signoff/sense.toml. margin_switch_polarity
-puts MARGIN instead of MARGIN_B on the MARGIN switch, in the schematic and
-the layout script alike, and the sense_margin_ratio row of the extracted
-sense catches it (about 0.5). It was first aimed at the row's own
-margin_ratio_low row, which now fails without the fault over 30 samples.
-tie_ring_sides drops the tie ring's long sides, and `make rules` reports the
-LU.b violation.
+exchanges MARGIN and MARGIN_B on the switches of the MARGIN cascode's gate,
+in the schematic and the layout script alike, and the sense_margin_ratio row
+of the extracted sense catches it. tie_ring_sides drops the tie ring's long
+sides, and `make rules` reports the LU.b violation. signoff/mudtagmatch.toml
+runs three more: mirror_out_half draws the four main mirror outputs at half
+width and model_agreement catches it, gate_preset_clock drives the switch
+that joins G to VPRE from CLK instead of PRESET, so G is held at VPRE through
+every evaluation and the input_cases row catches the misses latched as
+matches, and pass_skips_bit39 is the sequencer's logic fault.
 
 ## Range crossings
 
 `make crossings` runs the headroom and inputs benches once at the crossings
 that the CI corners do not cover, with the extracted sense. It was run once
-on commit 9116024; the row, the sense and both benches are unchanged since
-(the sequencer and its switch are not in them), and they were not rerun.
+on commit 6549aa0, whose sense and row are those of this design.
 
 | Crossing | MOS, supply, temperature, passives | Miss delay | FOOT at MISS | Input errors |
 |---|---|---|---|---|
-| slow_cold | ss, 1.08 V, -20 C, wcs | 1.79 ns | 0.152 V | 1 |
-| fast_hot_low | ff, 1.08 V, 110 C, bcs | 1.00 ns | 0.179 V | 0 |
-| typical_cold | tt, 1.2 V, -20 C | 0.99 ns | 0.184 V | 0 |
-| typical_hot | tt, 1.2 V, 110 C | 1.04 ns | 0.203 V | 0 |
-| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.67 ns | 0.225 V | 0 |
-| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.80 ns | 0.173 V | 1 |
+| slow_cold | ss, 1.08 V, -20 C, wcs | 1.565 ns | 0.172 V | 0 |
+| fast_hot_low | ff, 1.08 V, 110 C, bcs | 1.191 ns | 0.240 V | 0 |
+| typical_cold | tt, 1.2 V, -20 C | 1.092 ns | 0.239 V | 0 |
+| typical_hot | tt, 1.2 V, 110 C | 1.231 ns | 0.270 V | 0 |
+| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.987 ns | 0.340 V | 0 |
+| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.570 ns | 0.195 V | 0 |
 
-At slow_cold and slow_bcs_passives the miss with MARGIN high is latched
-late, as at ss_hot. At typical_hot and fast_wcs_passives FOOT stands above
-the 0.2 V that the foot_at_miss row allows at its own corners. Both are
-listed in signoff/pending.
+Every input case is right at every crossing, the MARGIN-high miss included.
+At slow_cold and slow_bcs_passives the far-end miss takes as long as at
+ss_hot, above the 1.2 ns of the miss_delay row, and at four crossings FOOT
+stands above the 0.2 V that the foot_at_miss row allows at its own corners.
+Both are listed in signoff/pending.
 
 ## Ports
 
@@ -272,31 +294,42 @@ with eight ngspice runs sharing eight cores. These are single observations.
 
 | Bench | Simulated time | Wall time |
 |---|---|---|
-| function | 410 ns | 20 to 23 min |
-| margin | 330 ns | 15 min (ss_hot) |
-| power | 166 ns, reltol 1e-3 | 8 min (tt) |
-| restart_low, restart_high | 70 ns, reltol 1e-3 | 1.7 to 2.3 min |
-| inputs | 70 ns | 3 to 4 min |
-| noise_margin | 86 ns | 5 min (ff_hot) |
-| miss_delay | 22 ns | 1.7 min (ss_hot) |
-| headroom | 26 ns | 1.4 to 1.6 min |
-| standby | 121 ns | 1.5 min (ff_hot, signoff sim) |
-| consecutive_miss | 90 ns | 3 to 3.5 min (ss_hot, ff_hot, signoff sim) |
-| margin_threshold | 42 ns | 1.5 min (tt, signoff sim) |
+| function | 410 ns | 19 to 22 min |
+| margin | 330 ns | 16 min (ss_hot) |
+| power | 166 ns, reltol 1e-3 | 7 min (tt) |
+| self_test | 92 ns, with the routed sequencer behind its switch, reltol 1e-3 | 4.6 to 5 min (6.2 min at sf_cold with the 50 ps step limit, in a separate run) |
+| consecutive_miss | 90 ns | 4 to 4.7 min |
+| inputs | 70 ns | 3.2 to 4.2 min |
+| noise_margin | 86 ns | 3.2 to 3.8 min |
+| model | block runs and the whole-row miss | 2.3 to 2.7 min a corner |
+| standby | 121 ns | 2.7 min (ff_hot) |
+| margin_threshold | 42 ns | 2.1 min (tt) |
+| restart_low, restart_high | 70 ns, reltol 1e-3 | 1.4 to 1.8 min |
+| headroom | 26 ns | 1.3 to 2.9 min |
+| miss_delay | 22 ns | 1.3 min (ss_hot) |
+| sequencer_flow | OpenROAD flow on two cores | 1.1 min |
 | reference | clocked and DC | under 1 min |
-| stability | 445 ns of current steps | under 1 min |
+| stability | 445 ns of current steps | under 0.5 min |
 | discrimination | DC, 30 samples a corner | under 4 s a sample |
-| self_test | 92 ns, with the routed sequencer behind its switch, reltol 1e-3 | 5.4 to 5.8 min |
-| model | block runs and the whole-row miss | about 3 min a corner (runs on their own) |
-| sequencer_flow | OpenROAD flow on two cores | 1 to 1.5 min |
 | sequencer_bench | Icarus | under 1 s |
 
 The times are from the deck's writing to the end of its log in the CI run of
-b44f355, so a run that waited for a free core counts its wait too. The
+b5dbbf5, so a run that waited for a free core counts its wait too. The
 function, inputs and margin benches run at a reltol of 1e-4; the self-test,
 restart and power benches at ngspice's default of 1e-3, which halves them
-(at 1e-3 the function bench moved from 22 to 60 errors at ss_hot, where its
-late misses sit at the latch edge, so it stays at 1e-4). The whole `.ci/run`
-on a clean clone of b44f355 took 37.6 minutes and ended green (SIGNOFF OPEN
-for mudtagmatch, every failing row listed, and SIGNOFF PASS for the sense),
-above the aim of 30 minutes, which stands in signoff/pending.
+(at 1e-3 the function bench moved from 22 to 60 errors at ss_hot on the
+first drawn sense, where its late misses sat at the latch edge, so it stays
+at 1e-4). The whole `.ci/run` on a clean clone of b5dbbf5 took 47
+minutes and ended SIGNOFF FAIL, for two reasons that were mended after it:
+the self_test run at sf_cold stopped with a timestep too small, so that row
+had no figure there, and the planted fault then in the VPRE generator (its
+diode drawn at the mirror input's own size) turned no passing row into a
+failing one: it raised G before each edge by about 70 mV, but every result
+stayed right. The self_test bench now limits the step to 50 ps, and its runs
+of that deck at tt, ss_hot, ff_hot and fs_hot (signoff sim) and of a copy of
+the CI deck with that limit at sf_cold all end with PASS at 0.998 VDD or
+more. The new part's planted fault is now gate_preset_clock, which gave 6
+wrong results in the inputs bench at tt and at ss_hot (signoff sim of the
+patched copy). No whole CI run covers the mended
+commit. The CI time is above the aim of 30 minutes, which stands in
+signoff/pending.
