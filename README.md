@@ -329,7 +329,7 @@ stayed right. The self_test bench now limits the step to 50 ps, and its runs
 of that deck at tt, ss_hot, ff_hot and fs_hot (signoff sim) and of a copy of
 the CI deck with that limit at sf_cold all end with PASS at 0.998 VDD or
 more. The new part's planted fault is now gate_preset_clock, which gave 6
-wrong results in the inputs bench at tt and at ss_hot (signoff sim of the
-patched copy). No whole CI run covers the mended
+wrong results in the inputs bench at ss_hot and none at tt, ff_hot and
+sf_cold (fault run of `signoff run --only faults` on 02498c3). No whole CI run covers the mended
 commit. The CI time is above the aim of 30 minutes, which stands in
 signoff/pending.
