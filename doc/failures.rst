@@ -614,3 +614,63 @@ bench gave no wrong result at any corner, the noise case's MISS stayed at
 fail already (fault run of the CI run of b5dbbf5, and signoff sim of the
 patched copy). The fault was replaced by gate_preset_clock, the preset
 switch's gate taken from CLK, which the input_cases row catches.
+
+Amplifier too slow for the far-end miss
+---------------------------------------
+
+With G preset, the far-end miss still took 1.657 ns at ss_hot on the drawn
+core (miss_delay bench, commit 6549aa0). Read from the waveforms, G dipped
+30 mV in the first 0.4 ns and then rose at about 0.3 V/ns, because the
+9.6/0.5 pair sat in moderate inversion and steered only 28 of its 39 uA to G
+with MI 100 mV over VTH, while the load mirror sank the rest from G. An ideal
+amplifier of gain 8 on the same drawn netlist gave 0.90 ns, so the comparison
+node and MISS gate were not the limit. Each lever was then tried on a copy of
+the extracted netlist at ss_hot, with the discrimination bench at ff_hot
+beside it:
+
+- a pair four times wider: 1.93 ns, from its drain on G and its gate on VTH;
+- a 9.6/0.13 pair: 1.38 ns, with the leakage ratio unchanged;
+- with it, a 24/0.5 tail: 1.30 ns, but the leakage ratio fell to 1.8
+  (mean less three sigma), because at ff_hot the tail carries 2.8 times its
+  ss_hot current and G then rests too high in a full match;
+- load mirrors of ratio 0.5 or 0.25 with VTH raised to match: 1.20 to
+  1.22 ns, but G could no longer be pulled down at ff_hot (leakage ratio 0.2
+  to 0.5);
+- a tail boosted by a sensing device on the reference side: no faster,
+  because its PMOS mirror started each evaluation fully on;
+- a lag on the load mirror's gate: 1.18 ns, but a false miss in the noise
+  case at ff_hot (MISS to 0.61 V).
+
+The design keeps the 9.6/0.13 pair, a mirror gain of 8 with the reference
+scaled by a 1/1 return diode, VTH raised to about 90 mV, 4 um MISS PMOS,
+a preset at about 0.85 of the reference, an 8 um tail switch and a 40/0.5
+tail with a 450 ohm rppd resistor at its source. The resistor takes back
+most of the tail's extra current at ff_hot, where the bias is largest.
+
+Tail switch starved the tail
+----------------------------
+
+Redrawn with the 24/0.5 tail, the far-end miss took 1.251 ns at ss_hot,
+0.08 ns more than the patched netlist had promised. The 2/0.13 tail switch
+dropped about 0.1 V at the tail's current; 8/0.13 gave 1.128 ns on the same
+drawn core. The larger switch, though, took the leakage ratio at ff_hot to
+0.89 (discrimination bench, drawn), which the degenerated tail above mends.
+
+Threshold resistor beside the clock
+-----------------------------------
+
+With VTH raised, the longer rppd resistor no longer fitted its row and was
+first drawn in the row of the folded mirror, where its trunk ran 4.3 fF from
+CLK. The clock edge then lifted the held VTH from 52 to 70 mV and the
+far-end miss took 1.362 ns at ss_hot. The resistor now sits in the loads row,
+where it couples to no clocked net, and VTH stays at about 53 mV through
+the edge at ss_hot.
+
+Leakage ratio and miss delay share the tail
+-------------------------------------------
+
+The tail's resistor sets the last trade. At 2/3 um (about 400 ohm) the
+far-end miss took 1.185 ns at ss_hot and the leakage ratio at ff_hot was
+1.98 (mean less three sigma of 30 samples), under its limit of 2. At 2/3.4
+um the patched netlist gave 1.193 ns and 2.26, and at 2/3.8 um 1.201 ns and
+2.54. The drawn core keeps 2/3.4 um.
