@@ -169,7 +169,8 @@ Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.13u
 Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=4u l=0.26u
 Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=4u l=0.26u
 * G diode takes the amplifier current, so the loop has one slow pole at FOOT.
-Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
+* At 1/0.26 the faster pair overshot by 22 % at tt and fs_hot.
+Xgate_diode G G VSS VSS sg13_lv_nmos w=1.25u l=0.26u
 * join G to VPRE in precharge
 Xgate_preset G PRESET VPRE VSS sg13_lv_nmos w=1u l=0.13u
 

@@ -78,7 +78,7 @@ set devices {
     {Xpair_main_ref       p     9.6  0.13 1 pair_main      pair_main    G               VTH          tail_main}
     {Xload_main_diode     n     4    0.26 2 -              loads        pair_main       pair_main    VSS}
     {Xload_main_out       n     4    0.26 2 -              loads        G               pair_main    VSS}
-    {Xgate_diode          n     1    0.26 1 -              main         G               G            VSS}
+    {Xgate_diode          n     1.25 0.26 1 -              main         G               G            VSS}
     {Xgate_preset         n     1    0.13 1 -              main         G               PRESET       VPRE}
     {Xmirror_in           n     2    0.26 1 mirror_main    main         MI              G            VSS}
     {Xmirror_out0         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
