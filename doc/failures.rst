@@ -674,3 +674,18 @@ far-end miss took 1.185 ns at ss_hot and the leakage ratio at ff_hot was
 1.98 (mean less three sigma of 30 samples), under its limit of 2. At 2/3.4
 um the patched netlist gave 1.193 ns and 2.26, and at 2/3.8 um 1.201 ns and
 2.54. The drawn core keeps 2/3.4 um.
+
+Loop overshoot with the faster pair
+-----------------------------------
+
+The CI run of be9df2e, with the 1/0.26 G diode, gave the far-end miss in
+1.193 ns at ss_hot, but the stability bench's mirrored current overshot by
+22.1 % at fs_hot and 21.7 % at tt, above the 20 % of the loop_overshoot row,
+which the 12/0.5 tail and 9.6/0.5 pair had held (19.8 % at most). The G
+diode, the pole that damps the loop, is now 1.25/0.26: on copies of that
+run's decks the overshoot is 18.4 % at tt and 18.9 % at fs_hot, and the
+far-end miss 1.207 ns. A 1.5/0.26 diode gave 15.3 and 15.9 % and 1.221 ns.
+A higher preset (G diode 1.25/0.26, generator diode 17/0.26) gave 1.200 ns
+and, with the tail resistor also cut to 2/3.2 um, 1.190 ns, but that leaves
+the leakage ratio at ff_hot near 2.1 and the mirror output at VPRE at 0.93 of
+the reference, so neither was taken.
