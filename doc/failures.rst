@@ -641,11 +641,13 @@ beside it:
 - a lag on the load mirror's gate: 1.18 ns, but a false miss in the noise
   case at ff_hot (MISS to 0.61 V).
 
-The design keeps the 9.6/0.13 pair, a mirror gain of 8 with the reference
-scaled by a 1/1 return diode, VTH raised to about 90 mV, 4 um MISS PMOS,
-a preset at about 0.85 of the reference, an 8 um tail switch and a 40/0.5
-tail with a 450 ohm rppd resistor at its source. The resistor takes back
-most of the tail's extra current at ff_hot, where the bias is largest.
+The faster design that followed (commits be9df2e to 8e8bb26) took the
+9.6/0.13 pair, a mirror gain of 8 with the reference scaled by a 1/1 return
+diode, VTH raised to about 90 mV, 4 um MISS PMOS, a preset at about 0.85 of
+the reference, an 8 um tail switch and a 40/0.5 tail with a 450 ohm rppd
+resistor at its source, which takes back most of the tail's extra current at
+ff_hot, where the bias is largest. It was withdrawn, for the reason in the
+last entry below, and the sense is again the one of commit 17114c3.
 
 Tail switch starved the tail
 ----------------------------
@@ -673,7 +675,7 @@ The tail's resistor sets the last trade. At 2/3 um (about 400 ohm) the
 far-end miss took 1.185 ns at ss_hot and the leakage ratio at ff_hot was
 1.98 (mean less three sigma of 30 samples), under its limit of 2. At 2/3.4
 um the patched netlist gave 1.193 ns and 2.26, and at 2/3.8 um 1.201 ns and
-2.54. The drawn core keeps 2/3.4 um.
+2.54. The drawn core took 2/3.4 um.
 
 Loop overshoot with the faster pair
 -----------------------------------
@@ -682,10 +684,32 @@ The CI run of be9df2e, with the 1/0.26 G diode, gave the far-end miss in
 1.193 ns at ss_hot, but the stability bench's mirrored current overshot by
 22.1 % at fs_hot and 21.7 % at tt, above the 20 % of the loop_overshoot row,
 which the 12/0.5 tail and 9.6/0.5 pair had held (19.8 % at most). The G
-diode, the pole that damps the loop, is now 1.25/0.26: on copies of that
+diode, the pole that damps the loop, was then made 1.25/0.26: on copies of that
 run's decks the overshoot is 18.4 % at tt and 18.9 % at fs_hot, and the
 far-end miss 1.207 ns. A 1.5/0.26 diode gave 15.3 and 15.9 % and 1.221 ns.
 A higher preset (G diode 1.25/0.26, generator diode 17/0.26) gave 1.200 ns
 and, with the tail resistor also cut to 2/3.2 um, 1.190 ns, but that leaves
 the leakage ratio at ff_hot near 2.1 and the mirror output at VPRE at 0.93 of
 the reference, so neither was taken.
+
+MISS held up in precharge by the faster design
+----------------------------------------------
+
+The CI run of 8e8bb26 (and that of be9df2e before it) gave 74 wrong cycles
+in the function bench at ss_hot, 6 in the inputs bench and 81 undetected
+misses with MARGIN high, and 17 cycles in both restart benches there, while
+every other corner stayed at 0. Its post-processing log names the cause:
+after every miss MISS stood at 0.25 to 0.26 V in precharge, above the tenth
+of the supply that the function row allows, so the latched results were
+right but the precharge check failed. The MISS gate's series PMOS had been
+doubled to 4 um against the same 1 um clock NMOS, and CLKB, which also took
+the 8 um tail switch, rose later, so at ss_hot the two PMOS still conducted
+while the NMOS pulled MISS down. The reference_clocked row was also missed
+at ss_hot (1.27 against 1.25). The far-end miss was 1.207 ns, the leakage
+ratio 2.57 and the overshoot 18.9 % at most. No run of the function bench at
+ss_hot was made before the whole CI, which was the error in the method: the
+design was checked at ss_hot only with the miss_delay, headroom and
+discrimination benches. The design was withdrawn so that main stays at the
+sense of commit 17114c3, whose CI run passed; a wider clock NMOS in the MISS
+gate (2 um or more) and a stronger CLKB driver are the next things to try
+with it, each checked with the function bench at ss_hot.
