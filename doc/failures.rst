@@ -713,3 +713,9 @@ discrimination benches. The design was withdrawn so that main stays at the
 sense of commit 17114c3, whose CI run passed; a wider clock NMOS in the MISS
 gate (2 um or more) and a stronger CLKB driver are the next things to try
 with it, each checked with the function bench at ss_hot.
+
+A copy of that run's miss_delay deck at ss_hot, with the MISS gate's clock
+NMOS at 2 um instead of 1 um and nothing else changed, brings MISS under a
+tenth of the supply 0.5 ns after the falling edge (7 mV, against 0.31 V with
+the 1 um device), which is the timing the precharge check needs. Its
+function bench at ss_hot has not been run.
