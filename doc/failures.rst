@@ -664,9 +664,9 @@ Threshold resistor beside the clock
 With VTH raised, the longer rppd resistor no longer fitted its row and was
 first drawn in the row of the folded mirror, where its trunk ran 4.3 fF from
 CLK. The clock edge then lifted the held VTH from 52 to 70 mV and the
-far-end miss took 1.362 ns at ss_hot. The resistor now sits in the loads row,
-where it couples to no clocked net, and VTH stays at about 53 mV through
-the edge at ss_hot.
+far-end miss took 1.362 ns at ss_hot. Moved to the loads row, where it
+coupled to no clocked net, it left VTH at about 53 mV through the edge at
+ss_hot.
 
 Leakage ratio and miss delay share the tail
 -------------------------------------------
@@ -680,7 +680,8 @@ um the patched netlist gave 1.193 ns and 2.26, and at 2/3.8 um 1.201 ns and
 Loop overshoot with the faster pair
 -----------------------------------
 
-The CI run of be9df2e, with the 1/0.26 G diode, gave the far-end miss in
+The spec stage of a CI run of be9df2e, with the 1/0.26 G diode, read from
+its run folders before the run was stopped, gave the far-end miss in
 1.193 ns at ss_hot, but the stability bench's mirrored current overshot by
 22.1 % at fs_hot and 21.7 % at tt, above the 20 % of the loop_overshoot row,
 which the 12/0.5 tail and 9.6/0.5 pair had held (19.8 % at most). The G
@@ -695,16 +696,19 @@ the reference, so neither was taken.
 MISS held up in precharge by the faster design
 ----------------------------------------------
 
-The CI run of 8e8bb26 (and that of be9df2e before it) gave 74 wrong cycles
-in the function bench at ss_hot, 6 in the inputs bench and 81 undetected
-misses with MARGIN high, and 17 cycles in both restart benches there, while
-every other corner stayed at 0. Its post-processing log names the cause:
+A CI run of 8e8bb26, read from its run folders and stopped before its fault
+stage, gave 74 wrong cycles in the function bench at ss_hot, 6 in the inputs
+bench and 81 errors in the margin bench, and 17 cycles in both restart
+benches there, with 0 at every other corner but 2 cycles of restart_high at
+ff_hot. The stopped run of be9df2e gave the same function, inputs and margin
+figures. Its post-processing log names the cause:
 after every miss MISS stood at 0.25 to 0.26 V in precharge, above the tenth
 of the supply that the function row allows, so the latched results were
 right but the precharge check failed. The MISS gate's series PMOS had been
-doubled to 4 um against the same 1 um clock NMOS, and CLKB, which also took
-the 8 um tail switch, rose later, so at ss_hot the two PMOS still conducted
-while the NMOS pulled MISS down. The reference_clocked row was also missed
+doubled to 4 um against the same 1 um clock NMOS, and CLKB also carried the
+8 um tail switch; in the waveform at ss_hot MISS stays at the supply until
+CLKB has risen, about 0.3 ns after CLK falls, and reaches 0.31 V only 0.5 ns
+after it. The reference_clocked row was also missed
 at ss_hot (1.27 against 1.25). The far-end miss was 1.207 ns, the leakage
 ratio 2.57 and the overshoot 18.9 % at most. No run of the function bench at
 ss_hot was made before the whole CI, which was the error in the method: the
