@@ -95,10 +95,13 @@ sequencer-spice: $(SEQUENCER).spice
 # datasheet plots from a sign-off run; the waveforms come from a copy of its
 # miss_delay deck at ss_hot, run without -b so that wrdata finds the vectors
 DATASHEET_RUN ?= build/signoff/mudtagmatch
+# the run's name on the plots, for example DATASHEET_NAME="CI run of 1a2b3c4"
+DATASHEET_NAME ?=
 DATASHEET_WAVES := build/datasheet/miss_delay_ss_hot
 .PHONY: datasheet
 datasheet:
 	$(PYTHON) tools/miss_delay_waves.py $(DATASHEET_RUN) $(DATASHEET_WAVES)
 	cd $(DATASHEET_WAVES) && ngspice miss_delay_waves.sp </dev/null >ngspice.log 2>&1
 	test -s $(DATASHEET_WAVES)/miss_delay_waves.txt
-	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_RUN) --waves $(DATASHEET_WAVES)/miss_delay_waves.txt
+	$(PYTHON) tools/plot_datasheet.py $(DATASHEET_RUN) --waves $(DATASHEET_WAVES)/miss_delay_waves.txt \
+		$(if $(DATASHEET_NAME),--run-name "$(DATASHEET_NAME)")

@@ -12,10 +12,14 @@ Xclk_p CLKI clk_b VPWR VPWR sg13_lv_pmos w=9.5u l=0.13u ng=2 $ 125 fF rise withi
 Xclk_n CLKI clk_b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2 $ fall near 0.18 ns at ss_hot
 
 * Derive CLKB from clk_b in two stages to match the one CLKI stage
-Xmid_p clk_mid clk_b VPWR VPWR sg13_lv_pmos w=2.2u l=0.13u $ sets CLKB fall against CLKI rise
-Xmid_n clk_mid clk_b VSS VSS sg13_lv_nmos w=1.0u l=0.13u $ sets CLKB rise against CLKI fall
-Xclkb_p CLKB clk_mid VPWR VPWR sg13_lv_pmos w=3u l=0.13u $ 15 fF rise, on in standby
-Xclkb_n CLKB clk_mid VSS VSS sg13_lv_nmos w=1.4u l=0.13u $ 15 fF fall
+* CLKB carries the sense's 8 um tail switch, 4 um MISS PMOS and 2 um MISS
+* NMOS and foot dummy, about 40 fF with its wire. The falling edge starts the
+* tail, so it sets part of the far-end miss delay (0.03 ns at ss_hot against
+* half these falling-edge widths); the rising edge clears MISS in precharge.
+Xmid_p clk_mid clk_b VPWR VPWR sg13_lv_pmos w=4.4u l=0.13u $ sets CLKB fall against CLKI rise, drives the 4.2 um NMOS
+Xmid_n clk_mid clk_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ sets CLKB rise against CLKI fall, on in standby
+Xclkb_p CLKB clk_mid VPWR VPWR sg13_lv_pmos w=6u l=0.13u $ MISS under a tenth of VDD 0.5 ns after CLK falls at ss_hot, on in standby
+Xclkb_n CLKB clk_mid VSS VSS sg13_lv_nmos w=4.2u l=0.13u $ CLKB down within about 0.2 ns of CLK, so the tail starts early
 
 * Gate the word line with WEN
 Xnand_clk_p wl_b CLKI VPWR VPWR sg13_lv_pmos w=3.5u l=0.13u $ quick WL turn-off after CLKI falls

@@ -27,8 +27,8 @@ Xsl_clock_p sl_nand CLK VPWR VPWR sg13_lv_pmos w=0.15u l=0.13u
 Xsl_data_p sl_nand sl_select VPWR VPWR sg13_lv_pmos w=0.15u l=0.13u
 * 0.3 um, the one timed clock gate, kept small for the clock net of 80 inputs
 Xsl_clock_n sl_nand CLK sl_stack VSS sg13_lv_nmos w=0.3u l=0.13u
-* 0.5 um at the rail, where width costs no clock load and speeds the stack
-Xsl_data_n sl_stack sl_select VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* 1 um at the rail, where width costs no clock load and speeds the stack
+Xsl_data_n sl_stack sl_select VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Gate SLB with CLK
 * minimum, as on SL
@@ -37,8 +37,8 @@ Xslb_clock_p slb_nand CLK VPWR VPWR sg13_lv_pmos w=0.15u l=0.13u
 Xslb_data_p slb_nand slb_select VPWR VPWR sg13_lv_pmos w=0.15u l=0.13u
 * 0.3 um, as on SL
 Xslb_clock_n slb_nand CLK slb_stack VSS sg13_lv_nmos w=0.3u l=0.13u
-* 0.5 um, as on SL
-Xslb_data_n slb_stack slb_select VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+* 1 um, as on SL
+Xslb_data_n slb_stack slb_select VSS VSS sg13_lv_nmos w=1u l=0.13u
 
 * Drive search lines
 * 1.2 um in two fingers lifts 16 fF to 80% within 0.25 ns of CLK at ss_hot, and no wider because it leaks in standby

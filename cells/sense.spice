@@ -31,9 +31,11 @@ Xpreset_p PRESET CLK VPWR VPWR sg13_lv_pmos w=1u l=0.13u
 Xpreset_n PRESET CLK VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 * amplifier bias and loop threshold
-* The rhigh resistor sets about 10 uA through the 1/0.5 diode, and the 6 kohm
-* rppd resistor below it gives VTH, about 60 mV, the threshold that both the
-* main and the replica loops regulate to. The branch runs while BIAS_OFF is
+* The rhigh resistor sets about 10 uA through the 1/0.5 diode, and the 9 kohm
+* rppd resistor below it gives VTH, about 90 mV, the threshold that both the
+* main and the replica loops regulate to. At 60 mV the larger tail left G
+* too high in a full match at ff_hot, because MI sat only about one thermal
+* voltage under VTH, and the leakage ratio fell under 2. The branch runs while BIAS_OFF is
 * low. When it stops, the head, a transmission gate under VBP and a foot
 * under the rppd resistor all open, so VBP and VTH keep their levels through
 * precharge and the branch restarts settled at the clock edge.
@@ -42,7 +44,7 @@ Xbias_diode VBP VBP bias_source VPWR sg13_lv_pmos w=1u l=0.5u
 Xbias_link_p bias_top BIAS_OFF VBP VPWR sg13_lv_pmos w=1u l=0.13u
 Xbias_link_n bias_top BIAS_ON VBP VSS sg13_lv_nmos w=1u l=0.13u
 Xbias_resistor bias_top VTH VSS rhigh w=0.5u l=16u
-Xbias_threshold VTH bias_bottom VSS rppd w=0.5u l=11.4u
+Xbias_threshold VTH bias_bottom VSS rppd w=0.5u l=18.4u
 Xbias_foot bias_bottom BIAS_ON VSS VSS sg13_lv_nmos w=2u l=0.13u
 * 64 um^2 MIM holds VTH through precharge
 Xthreshold_hold VTH VSS cap_cmim w=8u l=8u
@@ -109,12 +111,13 @@ Xstop_inv2_p STOP running VPWR VPWR sg13_lv_pmos w=0.3u l=0.13u
 Xstop_inv2_n STOP running VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
 * G preset level
-* A copy of the reference (five return outputs and four floors) runs into
-* a diode of the mirror input's length, eight times its width. With the G
-* diode beside it in precharge, the mirror input carries about an eighth of
-* the reference at VPRE, and the mirror output, at a gain of 4, just under
-* half. It runs in evaluation too, so VPRE is ready when CLK falls, and stops
-* with STOP.
+* A copy of the reference (five return outputs and eight floors) runs into
+* a diode of the mirror input's length, nine times its width. With the G
+* diode beside it in precharge, the mirror input carries about a tenth of
+* the reference at VPRE, and the mirror output, at a gain of 8, about 0.85
+* of it. The preset at half the reference was 0.08 ns slower at ss_hot.
+* It runs in evaluation too, so VPRE is ready when CLK falls, and stops with
+* STOP.
 Xgen_out0 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xgen_out1 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xgen_out2 gen_feed return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
@@ -124,8 +127,12 @@ Xgen_floor0 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 Xgen_floor1 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 Xgen_floor2 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 Xgen_floor3 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_floor4 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_floor5 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_floor6 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
+Xgen_floor7 gen_feed VHOLD VPWR VPWR sg13_lv_pmos w=0.8u l=2u
 Xgen_switch VPRE STOP gen_feed VPWR sg13_lv_pmos w=1u l=0.13u
-Xgen_diode VPRE VPRE VSS VSS sg13_lv_nmos w=16u l=0.26u
+Xgen_diode VPRE VPRE VSS VSS sg13_lv_nmos w=18u l=0.26u
 
 * preset and clocked foot
 * 2 um discharges the 100 fF foot line in the precharge phase
@@ -139,38 +146,52 @@ Xmi_preset MI PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
 * regulate MI
 * PMOS pair, because its gates work near VSS. MI is held at VTH, so the
-* mirror input works with 60 mV across it and a full match pulls G down.
-* The 12/0.5 tail mirrors the bias twelve times. Twice that was faster but
-* lifted the idle mirror output at ff_hot to a reference, because the 4/0.26
-* loads then push the MI-side device out of saturation. Its switch sits at
-* the source, so no node charged to VPWR in precharge empties into the pair
-* at the edge.
-Xtail_main_switch tail_main_source CLKB VPWR VPWR sg13_lv_pmos w=2u l=0.13u
-Xtail_main_source tail_main VBP tail_main_source VPWR sg13_lv_pmos w=12u l=0.5u
-Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
-Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.5u
+* mirror input works with 80 mV across it and a full match pulls G down.
+* The 40/0.5 tail mirrors the bias 40 times, and the 450 ohm rppd resistor
+* at its source takes back most of that where the bias is largest. The tail
+* then carries about 80 uA at ss_hot, but at ff_hot little more than the
+* 12/0.5 tail did, so the amplifier still pulls G low in a full match there.
+* Without the resistor a tail fast enough at ss_hot took the leakage ratio
+* at ff_hot under 2. The switch sits at the source, so no node charged to
+* VPWR in precharge empties into the pair at the edge. It is 8 um because at
+* 2 um its drop starved the tail, and the far-end miss took 0.12 ns longer at
+* ss_hot.
+Xtail_main_switch tail_main_source CLKB VPWR VPWR sg13_lv_pmos w=8u l=0.13u
+Xtail_main_degenerate tail_main_source tail_main_degenerated VSS rppd w=2u l=3.4u
+Xtail_main_source tail_main VBP tail_main_degenerated VPWR sg13_lv_pmos w=40u l=0.5u
+* 9.6/0.13 pair: a quarter of the 0.5 um pair's gate on MI and VTH, and
+* nearer weak inversion, so it steers more of the tail into G. It took the
+* far-end miss from 1.66 to 1.38 ns at ss_hot on the drawn core.
+Xpair_main_mi pair_main MI tail_main VPWR sg13_lv_pmos w=9.6u l=0.13u
+Xpair_main_ref G VTH tail_main VPWR sg13_lv_pmos w=9.6u l=0.13u
 * 4/0.26 loads hold pair_main low enough for the MI-side device, with a
 * quarter of the old loads' gate area
 Xload_main_diode pair_main pair_main VSS VSS sg13_lv_nmos w=4u l=0.26u
 Xload_main_out G pair_main VSS VSS sg13_lv_nmos w=4u l=0.26u
 * G diode takes the amplifier current, so the loop has one slow pole at FOOT.
-Xgate_diode G G VSS VSS sg13_lv_nmos w=1u l=0.26u
+* At 1/0.26 the faster pair overshot by 22 % at tt and fs_hot.
+Xgate_diode G G VSS VSS sg13_lv_nmos w=1.25u l=0.26u
 * join G to VPRE in precharge
 Xgate_preset G PRESET VPRE VSS sg13_lv_nmos w=1u l=0.13u
 
 * cascode current mirror
-* 2/0.26 input and four such outputs, a gain of 4 toward X
+* 2/0.26 input and eight such outputs, a gain of 8 toward X, so X falls
+* while G is still low in its rise
 Xmirror_in MI G VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xmirror_out0 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
 Xmirror_out1 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
 Xmirror_out2 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
 Xmirror_out3 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out4 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out5 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out6 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
+Xmirror_out7 mirror_drain G mirror_source VSS sg13_lv_nmos w=2u l=0.26u
 * foot of the outputs, open only in a clock stop, so nothing flows from X
 * while G sits at VPRE. Clocked, it let mirror_source float up in precharge
 * and its fall at the edge pulled G down through the output gates.
 Xmirror_foot mirror_source running VSS VSS sg13_lv_nmos w=8u l=0.13u
 * gate at VDD, so mirror_drain rests one threshold below VDD in precharge
-Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=2u l=0.13u
+Xmirror_cascode X VPWR mirror_drain VSS sg13_lv_nmos w=4u l=0.13u
 
 * replica bank
 * 80 off compare branches, one full-match row of leakage
@@ -340,9 +361,10 @@ Xreplica_storage79 replica_middle79 VPWR RFOOT VSS sg13_lv_nmos w=0.5u l=0.13u
 * RFOOT while CLK is low. Its gate at VPWR makes it the twin of the clocked
 * foot.
 Xreplica_foot RFOOT VPWR RMI VSS sg13_lv_nmos w=4u l=0.13u
-* 0.5/0.5 tail, a twenty-fourth of the main one, because the replica settles over
-* many cycles. It stays on until sampling ends. Pair and loads are the main
-* amplifier's twins, and both take VTH, so the two feet share one threshold.
+* 0.5/0.5 tail, a small fraction of the main one, because the replica settles
+* over many cycles. It stays on until sampling ends. The pair keeps 0.5 um
+* gates, which match better, since it regulates a leakage-level current with
+* no edge to follow. Both pairs take VTH, so the two feet share one threshold.
 Xtail_replica_source tail_replica_source VHOLD VPWR VPWR sg13_lv_pmos w=0.5u l=0.5u
 Xtail_replica_switch tail_replica BIAS_OFF tail_replica_source VPWR sg13_lv_pmos w=1u l=0.13u
 Xpair_replica_mi pair_replica RMI tail_replica VPWR sg13_lv_pmos w=9.6u l=0.5u
@@ -377,11 +399,13 @@ Xreplica_out7 replica_drain RG VSS VSS sg13_lv_nmos w=2u l=0.26u
 Xreplica_cascode return_gate running replica_drain VSS sg13_lv_nmos w=2u l=0.13u
 
 * PMOS return mirror
-* 2/1 devices for matching. The 64 um^2 MIM filters the diode gate.
-Xreturn_diode return_gate return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
+* 2/1 outputs for matching, on a 1/1 diode, so each output carries twice the
+* diode current and the reference follows the mirror gain of 8. The 64 um^2
+* MIM filters the diode gate.
+Xreturn_diode return_gate return_gate VPWR VPWR sg13_lv_pmos w=1u l=1u
 Xreturn_hold VPWR return_gate cap_cmim w=6.8u l=9.4u
-* five copies of the diode: a gain of 5, so the replica part of the reference
-* is forty full-match leakages
+* five outputs: a gain of 10, so the replica part of the reference is
+* eighty full-match leakages
 Xreturn_out0 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out1 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out2 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
@@ -389,10 +413,10 @@ Xreturn_out3 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xreturn_out4 reference_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 * bias floor, a fixed share of the reference
 * It narrows the reference spread at the slow corner, where leakage is
-* smallest. At ff_hot it is still about 60 % of the reference. 3.2/2 in four
-* fingers of 0.8/2, so the floor follows the mirror gain of 4. The floors set
+* smallest. At ff_hot it is still about 60 % of the reference. 6.4/2 in eight
+* fingers of 0.8/2, so the floor follows the mirror gain of 8. The floors set
 * most of the MARGIN ratio's spread.
-Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=3.2u l=2u
+Xfloor reference_drain VHOLD VPWR VPWR sg13_lv_pmos w=6.4u l=2u
 * The cascode holds reference_drain still while X falls, so the return
 * drains are no load on X.
 Xreturn_cascode X VCAS reference_drain VPWR sg13_lv_pmos w=2u l=0.13u
@@ -404,7 +428,7 @@ Xmargin_out1 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out2 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out3 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
 Xmargin_out4 margin_drain return_gate VPWR VPWR sg13_lv_pmos w=2u l=1u
-Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=3.2u l=2u
+Xmargin_floor margin_drain VHOLD VPWR VPWR sg13_lv_pmos w=6.4u l=2u
 Xmargin_cascode X margin_gate margin_drain VPWR sg13_lv_pmos w=2u l=0.13u
 
 * switch the MARGIN cascode gate
@@ -424,13 +448,14 @@ Xx_hold X MISS VSS VSS sg13_lv_nmos w=0.3u l=0.5u
 
 * MISS gate
 * A NOR of X and CLKB, so MISS falls as soon as CLK does and never waits for
-* X to recover in precharge. The 2 um series PMOS put the threshold high, so
-* MISS rises early as X falls. The 1 um clock NMOS brings MISS under a tenth
-* of VDD within 0.5 ns of the falling edge at ss_hot, against the drawn
-* wire and the output load.
-Xmiss_clock_p miss_stack CLKB VPWR VPWR sg13_lv_pmos w=2u l=0.13u
-Xmiss_x_p MISS X miss_stack VPWR sg13_lv_pmos w=2u l=0.13u
+* X to recover in precharge. The 4 um series PMOS put the threshold high, so
+* MISS rises early as X falls. At 2 um MISS followed X by 0.18 ns at ss_hot.
+* The 2 um clock NMOS wins against the 4 um stack while CLKB rises and brings
+* MISS under a tenth of VDD within 0.5 ns of the falling edge at ss_hot; at
+* 1 um MISS still sat at 0.31 V then.
+Xmiss_clock_p miss_stack CLKB VPWR VPWR sg13_lv_pmos w=4u l=0.13u
+Xmiss_x_p MISS X miss_stack VPWR sg13_lv_pmos w=4u l=0.13u
 Xmiss_x_n MISS X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-Xmiss_clock_n MISS CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+Xmiss_clock_n MISS CLKB VSS VSS sg13_lv_nmos w=2u l=0.13u
 
 .ends sense

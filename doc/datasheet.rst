@@ -36,7 +36,7 @@ Block diagram
 
    TEST, CLK, MISS ──► mudtagmatch_sequencer ──► SEQ_WE, SEQ_SL, SEQ_SLB, SEQ_WDATA, PASS
 
-The drawn sense amplifier is shown below (41.1 × 152.2 um). Its mirror,
+The drawn sense amplifier is shown below (40.6 × 168.8 um). Its mirror,
 amplifier pairs and return-mirror outputs are placed in common centroid with
 dummies, and a substrate tie ring closes the cell.
 

@@ -475,17 +475,20 @@ The figures of those runs stand in the README.
    * - 20
      - A tail within the power share cannot lift G from VPRE in its slot
      - blocking
-     - G starts at VPRE and the loads are 4/0.26; the tail stays 12/0.5 from
-       the 1/0.5 bias diode, because twice that lifted the idle mirror output
-       at ff_hot and four times broke the noise case, so the loop speed stays
+     - G starts at VPRE and the loads are 4/0.26; the pair is 9.6/0.13, so
+       more of the tail reaches G, and the tail is 40/0.5 on an 8/0.13 switch
+       with a 450 ohm rppd resistor at its source, which holds its current at
+       ff_hot near the old 12/0.5 tail's so that G still falls in a full
+       match there; the far-end miss meets its row, the loop_speed row stays
        open
      - headroom bench (loop_speed row at ss_hot and sf_cold); power bench by
        block at tt
    * - 21
      - At a gain of one X misses its slot
      - serious
-     - four mirror outputs give a gain of 4, with the replica gain of 8 and the
-       floors four times as wide, so the reference into X scales with it
+     - eight mirror outputs give a gain of 8, with the replica gain of 8, a
+       return gain of 10 and the floors eight times as wide, so the reference
+       into X scales with it
      - miss_delay bench; discrimination bench (branch, leakage and idle
        ratios over 30 samples); margin bench
    * - 22

@@ -646,8 +646,9 @@ The faster design that followed (commits be9df2e to 8e8bb26) took the
 diode, VTH raised to about 90 mV, 4 um MISS PMOS, a preset at about 0.85 of
 the reference, an 8 um tail switch and a 40/0.5 tail with a 450 ohm rppd
 resistor at its source, which takes back most of the tail's extra current at
-ff_hot, where the bias is largest. It was withdrawn, for the reason in the
-last entry below, and the sense is again the one of commit 17114c3.
+ff_hot, where the bias is largest. It was withdrawn once (commit 60bd289),
+for the reason in the entry "MISS held up in precharge by the faster design"
+below, and then taken again with the mends in the entries after that one.
 
 Tail switch starved the tail
 ----------------------------
@@ -721,5 +722,69 @@ with it, each checked with the function bench at ss_hot.
 A copy of that run's miss_delay deck at ss_hot, with the MISS gate's clock
 NMOS at 2 um instead of 1 um and nothing else changed, brings MISS under a
 tenth of the supply 0.5 ns after the falling edge (7 mV, against 0.31 V with
-the 1 um device), which is the timing the precharge check needs. Its
-function bench at ss_hot has not been run.
+the 1 um device), which is the timing the precharge check needs.
+
+Taken again with that 2 um device on the same drawn core, the inputs bench
+and both restart benches at ss_hot gave 0 errors (signoff sim of each,
+before the two changes that follow), against 6 and 17 before; its function
+bench there was stopped unfinished when the next fault was found. That drawn core, though, still
+missed the reference_clocked row (next entry).
+
+Cascode bias kicked by CLKB
+---------------------------
+
+The clocked reference was 1.27 times the held one at ss_hot (reference
+bench, drawn). Read from the waveforms, VCAS fell from 0.545 to 0.338 V at
+each rising clock edge and crept back only towards its held 0.409 V within
+the evaluation, and the extraction put the CLKB trunk 6.3 fF from VCAS. With
+VCAS low, the reference drains sat 0.15 V under VPWR instead of 0.11 V, and
+the floors, which work in triode there at ss_hot, gave some 20 % more current.
+VCAS is now one of the nets whose trunks are placed first and kept clear of
+other trunks in layout/sense.tcl. The clocked reference is then 0.99 to 1.14
+times the held one at the five corners (reference bench, drawn, signoff sim
+of each). The far-end miss moved from 1.217 to 1.240 ns at ss_hot with the
+new routing; a wider rule that kept six held bias nets (VCAS, VBP, VTH,
+VHOLD, RG, VPRE) off six clocked nets' trunks and tracks gave 1.276 ns, and
+that rule beside VCAS among the first-placed nets 1.266 ns, so neither was
+kept.
+
+MISS late into precharge after the redraw
+-----------------------------------------
+
+On the redrawn core both restart benches gave 17 cycles at ss_hot again,
+the function bench two errors and the margin bench one: after each miss
+MISS stood at 0.109 to 0.123 V 0.5 ns after CLK fell, just above the tenth of the supply that the
+precharge check allows (0.108 V). The rising CLKB was the limit: it reached
+half the supply only 0.28 ns after CLK, through the clock driver's 3 um
+PMOS into about 40 fF, and MISS can fall only once CLKB has risen. The
+clock driver's CLKB stage was sized for the 15 fF of the first sense; its
+rising-edge devices (the CLKB PMOS and the NMOS before it, both on while the
+clock is stopped, so no standby cost) were doubled and made 1.5 times wider,
+and MISS then stands at 1.5 mV at that time in the restart_low bench at
+ss_hot, with both restart benches at 0 cycles (signoff sim). The falling
+CLKB edge, which starts the tail, was also slow (0.33 ns after CLK to half
+the supply): tripling the CLKB NMOS and doubling the PMOS before it took the
+far-end miss from 1.244 to 1.214 ns at ss_hot on a copy of that miss_delay
+deck, and moved the standby current at ff_hot from 2.435 to 2.462 uA and
+the noise case's MISS from 0.026 to 0.026 V at ff_hot and 0.023 to 0.022 V
+at fs_hot (copies of those decks).
+
+Far-end miss still over its row
+-------------------------------
+
+With the changes above, the far-end miss takes 1.214 ns at ss_hot on the
+drawn core (miss_delay bench, signoff sim), over the 1.2 ns of its row. Read
+from the waveforms, CLKB is down 0.15 ns after CLK, the far search line at
+half the supply at 0.31 ns, FOOT starts at 0.4 ns, G then climbs from 0.27
+to 0.44 V at about 0.3 V/ns while MI runs up to 0.15 V over a VTH of 53 mV,
+X is at half the supply at 1.04 ns and MISS 0.15 ns later. Small changes
+tried on copies of that deck each gave a few picoseconds: search-line
+drivers 1.5 times wider, 1.211 ns (standby); the CLKI PMOS 1.5 times wider,
+1.205 ns (standby); the search drivers' clocked NMOS doubled, 1.213 ns; the
+VPRE generator's diode at 17/0.26, 1.208 ns (the mirror output nearer the
+reference at VPRE); the MISS gate's X NMOS halved, 1.211 ns; the wider
+CLKI PMOS, the 17/0.26 diode and the halved X NMOS together, 1.197 ns. None was kept, because together they meet the row
+by 3 ps at one corner while each costs standby current or noise margin, and
+the range crossings and mismatch need far more room than that. The loop is
+the limit, as the loop_speed row says: the amplifier steers too little of
+the tail into G while MI is within a few thermal voltages of VTH.

@@ -22,10 +22,10 @@ set devices {
     {Xbias_head           p     1    0.13 1 -              logic_p      bias_source     BIAS_OFF     VPWR}
     {Xbias_diode          p     1    0.5  1 -              logic_p      VBP             VBP          bias_source}
     {Xbias_link_p         p     1    0.13 1 -              floors       bias_top        BIAS_OFF     VBP}
-    {Xbias_link_n         n     1    0.13 1 -              bias         bias_top        BIAS_ON      VBP}
+    {Xbias_link_n         n     1    0.13 1 -              sinks        bias_top        BIAS_ON      VBP}
     {Xbias_resistor       rhigh 0.5  16   1 -              bias         bias_top        -            VTH}
-    {Xbias_threshold      rppd  0.5  11.4 1 -              bias         VTH             -            bias_bottom}
-    {Xbias_foot           n     2    0.13 2 -              bias         bias_bottom     BIAS_ON      VSS}
+    {Xbias_threshold      rppd  0.5  18.4 1 -              loads        VTH             -            bias_bottom}
+    {Xbias_foot           n     2    0.13 2 -              sinks        bias_bottom     BIAS_ON      VSS}
     {Xbias_on_p           p     0.3  0.13 1 -              logic_p      BIAS_ON         BIAS_OFF     VPWR}
     {Xbias_on_n           n     0.15 0.13 1 -              logic_n      BIAS_ON         BIAS_OFF     VSS}
     {Xstop_charge         p     0.15 3.5  1 -              logic_p      stop_ramp       CLK          VPWR}
@@ -43,8 +43,12 @@ set devices {
     {Xgen_floor1          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
     {Xgen_floor2          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
     {Xgen_floor3          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
+    {Xgen_floor4          p     0.8  2    1 -              floors       gen_feed        VHOLD        VPWR}
+    {Xgen_floor5          p     0.8  2    1 -              floors       gen_feed        VHOLD        VPWR}
+    {Xgen_floor6          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
+    {Xgen_floor7          p     0.8  2    1 -              generator    gen_feed        VHOLD        VPWR}
     {Xgen_switch          p     1    0.13 1 -              generator    VPRE            STOP         gen_feed}
-    {Xgen_diode           n     16   0.26 16 -              loads        VPRE            VPRE         VSS}
+    {Xgen_diode           n     18   0.26 12 -              main_mirror  VPRE            VPRE         VSS}
     {Xbias_off_clock_p    p     0.3  0.13 1 -              logic_p      bias_off_stack  CLK          VPWR}
     {Xbias_off_sample_p   p     0.3  0.13 1 -              logic_p      BIAS_OFF        SAMPLE       bias_off_stack}
     {Xbias_off_clock_n    n     0.15 0.13 1 -              logic_n      BIAS_OFF        CLK          VSS}
@@ -60,28 +64,33 @@ set devices {
     {Xcascode_diode       p     0.3  1    1 -              reference    VCAS            VCAS         reference_bias_source}
     {Xcascode_sink_switch n     0.15 0.13 1 -              sinks        VCAS            CLK          cascode_sink}
     {Xcascode_sink        n     0.15 8    1 -              sinks        cascode_sink    VPWR         VSS}
-    {Xbias_sample         n     0.3  0.13 1 -              bias         floor_bias      SAMPLE       VHOLD}
+    {Xbias_sample         n     0.3  0.13 1 -              sinks        floor_bias      SAMPLE       VHOLD}
     {Xbias_hold           c     4    4    1 -              caps         VPWR            -            VHOLD}
     {Xthreshold_hold      c     8    8    1 -              caps         VTH             -            VSS}
     {Xfoot_preset         n     2    0.13 2 -              main         FOOT            PRESET       VSS}
     {Xclocked_foot        n     4    0.13 4 -              main         FOOT            CLK          MI}
     {Xfoot_dummy          n     2    0.13 2 -              main         MI              CLKB         MI}
     {Xmi_preset           n     0.5  0.13 1 -              main         MI              PRESET       VSS}
-    {Xtail_main_switch    p     2    0.13 2 -              pair_main    tail_main_source CLKB         VPWR}
-    {Xtail_main_source    p     12   0.5  6  -             pair_main    tail_main       VBP          tail_main_source}
-    {Xpair_main_mi        p     9.6  0.5  1 pair_main      pair_main    pair_main       MI           tail_main}
-    {Xpair_main_ref       p     9.6  0.5  1 pair_main      pair_main    G               VTH          tail_main}
+    {Xtail_main_switch    p     8    0.13 4 -              pair_main    tail_main_source CLKB         VPWR}
+    {Xtail_main_degenerate rppd 2    3.4  1 -              sinks        tail_main_source -           tail_main_degenerated}
+    {Xtail_main_source    p     40   0.5  10 -             pair_main    tail_main       VBP          tail_main_degenerated}
+    {Xpair_main_mi        p     9.6  0.13 1 pair_main      pair_main    pair_main       MI           tail_main}
+    {Xpair_main_ref       p     9.6  0.13 1 pair_main      pair_main    G               VTH          tail_main}
     {Xload_main_diode     n     4    0.26 2 -              loads        pair_main       pair_main    VSS}
     {Xload_main_out       n     4    0.26 2 -              loads        G               pair_main    VSS}
-    {Xgate_diode          n     1    0.26 1 -              main         G               G            VSS}
+    {Xgate_diode          n     1.25 0.26 1 -              main         G               G            VSS}
     {Xgate_preset         n     1    0.13 1 -              main         G               PRESET       VPRE}
     {Xmirror_in           n     2    0.26 1 mirror_main    main         MI              G            VSS}
     {Xmirror_out0         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
     {Xmirror_out1         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
     {Xmirror_out2         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
     {Xmirror_out3         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_out4         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_out5         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_out6         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
+    {Xmirror_out7         n     2    0.26 1 mirror_main    main         mirror_drain    G            mirror_source}
     {Xmirror_foot         n     8    0.13 4 -              main         mirror_source   running      VSS}
-    {Xmirror_cascode      n     2    0.13 2 -              main         X               VPWR         mirror_drain}
+    {Xmirror_cascode      n     4    0.13 4 -              main         X               VPWR         mirror_drain}
     {Xreplica_foot        n     4    0.13 4 -              replica      RFOOT           VPWR         RMI}
     {Xtail_replica_source p     0.5  0.5  1 -              pair_replica tail_replica_source VHOLD        VPWR}
     {Xtail_replica_switch p     1    0.13 1 -              pair_replica tail_replica    BIAS_OFF     tail_replica_source}
@@ -102,21 +111,21 @@ set devices {
     {Xreplica_out6        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_out7        n     2    0.26 1 mirror_replica replica      replica_drain   RG           VSS}
     {Xreplica_cascode     n     2    0.13 2 -              replica      return_gate     running      replica_drain}
-    {Xreturn_diode        p     2    1    1 mirror_return  return       return_gate     return_gate  VPWR}
+    {Xreturn_diode        p     1    1    1 mirror_return  return       return_gate     return_gate  VPWR}
     {Xreturn_hold         c     6.8  9.4    1 -              caps         VPWR            -            return_gate}
     {Xreturn_out0         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out1         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out2         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out3         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
     {Xreturn_out4         p     2    1    1 mirror_return  return       reference_drain return_gate  VPWR}
-    {Xfloor               p     3.2  2    4 -              floors       reference_drain VHOLD        VPWR}
+    {Xfloor               p     6.4  2    8 -              floors       reference_drain VHOLD        VPWR}
     {Xreturn_cascode      p     2    0.13 2 -              logic_p      X               VCAS         reference_drain}
     {Xmargin_out0         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out1         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out2         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out3         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
     {Xmargin_out4         p     2    1    1 mirror_return  return       margin_drain    return_gate  VPWR}
-    {Xmargin_floor        p     3.2  2    4 -              floors       margin_drain    VHOLD        VPWR}
+    {Xmargin_floor        p     6.4  2    8 -              reference    margin_drain    VHOLD        VPWR}
     {Xmargin_cascode      p     2    0.13 2 -              logic_p      X               margin_gate  margin_drain}
     {Xmargin_pass_n       n     0.15 0.13 1 -              logic_n      margin_gate     MARGIN       VCAS}
     {Xmargin_pass_p       p     0.3  0.13 1 -              logic_p      margin_gate     MARGIN_B     VCAS}
@@ -125,16 +134,16 @@ set devices {
     {Xmargin_inv_n        n     0.15 0.13 1 -              logic_n      MARGIN_B        MARGIN       VSS}
     {Xx_precharge         p     0.5  0.13 1 -              logic_p      X               CLK          VPWR}
     {Xx_hold              n     0.3  0.5  1 -              logic_n      X               MISS         VSS}
-    {Xmiss_clock_p        p     2    0.13 2 -              logic_p      miss_stack      CLKB         VPWR}
-    {Xmiss_x_p            p     2    0.13 2 -              logic_p      MISS            X            miss_stack}
+    {Xmiss_clock_p        p     4    0.13 2 -              logic_p      miss_stack      CLKB         VPWR}
+    {Xmiss_x_p            p     4    0.13 2 -              logic_p      MISS            X            miss_stack}
     {Xmiss_x_n            n     0.3  0.13 1 -              logic_n      MISS            X            VSS}
-    {Xmiss_clock_n        n     1    0.13 1 -              logic_n      MISS            CLKB         VSS}
+    {Xmiss_clock_n        n     2    0.13 2 -              logic_n      MISS            CLKB         VSS}
 }
 
 # Common-centroid groups: unit width, and the row that takes the mirror half
 # of a group folded over two rows
 set groups {
-    mirror_main    {1.0}
+    mirror_main    {1.0 main_mirror}
     mirror_replica {1.0}
     pair_main      {2.4}
     pair_replica   {2.4}
@@ -147,7 +156,7 @@ set groups {
 set bank {count 80 per_row 16 w 0.5 l 0.13 columns {VPWR . RFOOT} gates {VSS VPWR}}
 
 # Rows from the bottom up, after the bank rows
-set rows {replica n pair_replica p loads n pair_main p main n sinks n logic_n n logic_p p floors p generator p return p return_mirror p reference p bias n}
+set rows {replica n pair_replica p loads n pair_main p main n main_mirror n sinks n logic_n n logic_p p floors p generator p return p return_mirror p reference p bias n}
 
 # Item order of rows that differs from the device table
 set row_orders {
@@ -188,17 +197,20 @@ set swapped {
 }
 
 # Nets that get their trunks first and the tracks next to their rows, since
-# every femtofarad on them slows the loop or the comparison
+# every femtofarad on them slows the loop or the comparison. VCAS is among
+# them so that no clock trunk runs beside it: with the CLKB trunk 6.3 fF from
+# it, each edge kicked VCAS by 0.2 V, the reference outputs left saturation,
+# and the clocked reference was 1.27 times the held one at ss_hot.
 set tight_nets {
     sample_delay_b bias_off_stack miss_stack MARGIN_B
-    G X MI PRESET MISS
+    G X MI PRESET MISS mirror_drain VCAS
 }
 
 set ports {ML FOOT CLK CLKB MARGIN MISS VPWR VSS}
 set rails {n VSS p VPWR}
 
 # Pitches and clearances in um
-set left 2.0
+set left 1.5
 set diffusion_gap 0.5
 set track_pitch 0.5
 set track_gap 0.6

@@ -8,7 +8,7 @@ class FitError(Exception):
 
 
 # design values that no block run measures
-MIRROR_RATIO = 4.0
+MIRROR_RATIO = 8.0
 MARGIN_FACTOR = 2.0
 
 

@@ -117,13 +117,13 @@ def test_fit_known_answer():
     print("fitting the round-number block figures")
     parameters = fitted()
     assert parameters["I_BRANCH_UA"] == pytest.approx(20.0)
-    assert parameters["SATURATION_GAIN"] == pytest.approx(0.3)
+    assert parameters["SATURATION_GAIN"] == pytest.approx(0.15)
     assert parameters["T_PRESET_NS"] == pytest.approx(0.3)
     assert parameters["GM_LOOP_US"] == pytest.approx(3000.0 / (20.5 * 0.25))
     # 22.6 uA net for 0.4 ns from 1.2 V to 0.4 V
     assert parameters["C_X_FF"] == pytest.approx(11.3)
     assert parameters["T_MISS_NS"] == pytest.approx(0.15)
-    assert parameters["MIRROR_RATIO"] == 4.0
+    assert parameters["MIRROR_RATIO"] == 8.0
     assert parameters["MARGIN_FACTOR"] == 2.0
 
 

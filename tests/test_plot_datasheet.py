@@ -255,3 +255,12 @@ def test_waves_deck_refuses_a_deck_with_control_or_without_end():
         waves_deck.waves_deck(DECK.replace(".end", ".control\nrun\n.endc\n.end"), "deck")
     with pytest.raises(waves_deck.DeckError, match=".end"):
         waves_deck.waves_deck(DECK.replace(".end\n", ""), "deck")
+
+
+def test_plots_name_the_run_and_not_its_folder(tmp_path, monkeypatch):
+    run = make_run(tmp_path)
+    assert str(tmp_path) in plots.source_line(run, "power", "tt")
+    monkeypatch.setattr(plots, "RUN_NAME", "CI run of 1a2b3c4")
+    line = plots.source_line(run, "power", "tt")
+    assert line.startswith("CI run of 1a2b3c4, power bench, tt")
+    assert str(tmp_path) not in line

@@ -150,7 +150,7 @@ def gate_before_edge_text(name, cycles):
                      f"at={rise_ns(index + 1) - 0.05:.3f}n")
     names = [f"gate_after{index}_v" for index in searched]
     lines.append(f".meas tran gate_edge_peak_v param='{nested_max(names)}'")
-    lines.append(f".meas tran gate_edge_spread_v param='{nested_max(names)} - {nested_max(names, 'min')}'")
+    lines.append(f".meas tran gate_edge_spread_v param='gate_edge_peak_v - {nested_max(names, 'min')}'")
     return "\n".join(lines) + "\n"
 
 

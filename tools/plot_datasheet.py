@@ -75,6 +75,11 @@ def describe_netlist(run):
     raise DatasheetError(f"{run}/netlists holds no sense netlist, so its source is unknown")
 
 
+# Name of the run printed on each plot, such as "CI run of 1a2b3c4"; without
+# it the run folder's path is printed
+RUN_NAME = None
+
+
 def shown(path):
     """Path as printed on a plot, from the project root where it lies below it."""
     path = Path(path).resolve()
@@ -85,7 +90,7 @@ def shown(path):
 
 
 def source_line(run, bench, corner):
-    return f"{shown(run)}, {bench} bench, {corner}, {describe_netlist(run)}"
+    return f"{RUN_NAME or shown(run)}, {bench} bench, {corner}, {describe_netlist(run)}"
 
 
 # power by block
@@ -412,7 +417,8 @@ def model_step(csv_path, corner, out):
     delays = read_model_delays(csv_path)
     seed, position, delay = worst_model_delay(delays)
     progress(f"model: {len(delays)} seeds, longest {delay:.4f} ns at bit {position}, seed {seed}")
-    plot_model(delays, out / "datasheet_model_delay.png", f"real-number model: {shown(csv_path)}, {corner}")
+    name = f"{RUN_NAME}, model bench" if RUN_NAME else shown(csv_path)
+    plot_model(delays, out / "datasheet_model_delay.png", f"real-number model: {name}, {corner}")
 
 
 def discrimination_step(run, out):
@@ -439,7 +445,10 @@ def main(argv=None):
     parser.add_argument("--model-csv", type=Path, help="model delay CSV (default: the run's model bench)")
     parser.add_argument("--model-corner", default="ss_hot")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
+    parser.add_argument("--run-name", help="name of the run printed on the plots instead of its folder")
     args = parser.parse_args(argv)
+    global RUN_NAME
+    RUN_NAME = args.run_name
 
     if not args.run.is_dir():
         print(f"plot_datasheet: error: run folder {args.run} is missing", file=sys.stderr)

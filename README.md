@@ -29,10 +29,10 @@ is fitted from block runs at each corner. doc/datasheet.rst is the user guide.
 
 While CLK is low, ML is precharged, X is held at VPWR, PRESET holds FOOT and
 the mirror input MI at VSS, and the mirror gate G is joined to VPRE, a level
-at which the mirror input would carry an eighth of the reference and the
-mirror output, at its gain of four, about half of it. VPRE comes from a copy
-of the reference (five return outputs and four floor devices) into a
-diode-connected NMOS of the mirror input's length and eight times its width,
+at which the mirror input would carry about a tenth of the reference and the
+mirror output, at its gain of eight, about 0.85 of it. VPRE comes from a copy
+of the reference (five return outputs and eight floor devices) into a
+diode-connected NMOS of the mirror input's length and nine times its width,
 so it tracks the corner. The match-line precharge is held until the search
 lines have risen (0.44 ns after the clock at ff_hot, 0.96 ns at ss_hot), so
 the rising lines cannot lift the floating ML above the supply through the
@@ -42,16 +42,17 @@ PRESET follows CLK through one inverter, so FOOT, MI and G are released with
 the clock. The edge is kept quiet without a delay: a half-size dummy on CLKB
 beside the clocked foot takes back its channel charge, the tail's switch sits
 at its source, and VBP and the loop threshold VTH are held through precharge
-instead of being reset. A PMOS pair then holds MI at VTH, about 40 to 90 mV
-from an rppd resistor under the rhigh bias resistor, and drives G. A full
+instead of being reset. A short-channel PMOS pair on a degenerated tail then
+holds MI at VTH, about 50 mV at ss_hot and more at the fast corners, from an
+rppd resistor under the rhigh bias resistor, and drives G. A full
 match leaves MI under VTH and pulls G down from VPRE. A differing bit charges
 FOOT above VTH, the amplifier lifts G, and the cascode mirror copies the
-branch current into X at a gain of four.
+branch current into X at a gain of eight.
 
 The reference into X is the sum of two parts. The replica part copies a bank
 of 80 off compare branches, one full match of leakage, through a replica
 amplifier regulated to the same VTH, a replica mirror of gain eight and a
-PMOS return mirror of gain five, so it is forty full-match leakages, matched
+PMOS return mirror of gain ten, so it is eighty full-match leakages, matched
 to the main mirror's gain. The floor part is a PMOS biased from the held
 bias VHOLD, and it keeps the reference up at the slow corner where leakage is
 smallest. The return outputs reach X through a PMOS cascode, so their drains
@@ -74,21 +75,22 @@ benches count the cycles of the wake-up.
 
 | Device | Size | Reason |
 |---|---|---|
-| main tail | 12/0.5 PMOS from the 1/0.5 bias diode, 2/0.13 switch at its source | twice the tail was faster but lifted the idle mirror output at ff_hot, four times broke the noise case |
-| main pair | 9.6/0.5 PMOS | weak inversion, about 1.4 mV of offset |
+| main tail | 40/0.5 PMOS from the 1/0.5 bias diode, on a 2/3.4 rppd resistor (about 450 ohm) and an 8/0.13 switch | about 80 uA at ss_hot; the resistor takes back most of the extra current at ff_hot, so G still falls low in a full match there; a 2/0.13 switch starved the tail |
+| main pair | 9.6/0.13 PMOS | a quarter of the 0.5 um pair's gate on MI and VTH, nearer weak inversion, so more of the tail reaches G |
 | pair loads | 4/0.26 NMOS | a quarter of the first cut's gate area on the pair's nodes |
 | foot dummy | 2/0.13 NMOS on CLKB, drain and source on MI | takes back the clocked foot's channel charge at the edge |
-| mirror | 2/0.26 input, four 2/0.26 outputs on an 8/0.13 foot, 2/0.13 cascode | gain of four toward X; the foot opens only in a clock stop |
+| mirror | 2/0.26 input, eight 2/0.26 outputs folded over two rows on an 8/0.13 foot, 4/0.13 cascode | gain of eight toward X, so X falls early in G's rise; the foot opens only in a clock stop |
 | G preset | 1/0.13 NMOS on PRESET to VPRE | restores G within one precharge after a miss |
-| VPRE generator | five 2/1 and four 0.8/2 PMOS into a 16/0.26 diode | the mirror input's current density at an eighth of the reference |
+| VPRE generator | five 2/1 and eight 0.8/2 PMOS into an 18/0.26 diode | the mirror output at about 0.85 of the reference at VPRE |
 | stop detector | 0.15/3.5 PMOS ramp, 0.15/0.5 and 0.3/0.13 inverters | STOP only after a low phase well beyond 2 ns |
 | replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
-| replica mirror | 2/0.26 NMOS, eight outputs | with the return mirror, forty full-match leakages |
-| return mirror | 2/1 PMOS, five outputs | gain of five into the cascode |
+| replica mirror | 2/0.26 NMOS, eight outputs | with the return mirror, eighty full-match leakages |
+| return mirror | 1/1 PMOS diode, five 2/1 outputs | gain of ten into the cascode, the reference scaled with the mirror gain |
 | reference cascodes | 2/0.13 PMOS, gate at VCAS | return drains off X, outputs kept 0.2 to 0.3 V from VPWR |
-| bias floors | 3.2/2 PMOS in four fingers from VHOLD | four times the first cut, area for the MARGIN ratio's spread |
+| bias floors | 6.4/2 PMOS in eight fingers from VHOLD | scaled with the mirror gain, area for the MARGIN ratio's spread |
 | reference bias | 0.15/0.6 and 0.3/1 PMOS diodes on 0.15/8 NMOS sinks | floor bias within 40 mV of the tail bias diode at the hot corners, VCAS, nothing drawn while CLK is low |
-| MISS gate | 2 um series PMOS, 1 um clock NMOS | early rise as X falls, quick fall in precharge |
+| MISS gate | 4 um series PMOS, 2 um clock NMOS | early rise as X falls (2 um lagged X by 0.18 ns at ss_hot); under a tenth of VDD 0.5 ns into precharge, where 1 um left it at 0.31 V |
+| loop threshold | 0.5/18.4 rppd under a 0.5/16 rhigh, 64 um² MIM | VTH near 53 mV at ss_hot, high enough that MI sits well under it in a full match at ff_hot |
 | match-line precharge | 2/0.13 PMOS, released by two inverters with a 0.15/0.7 NMOS | ML held at 1.43 V or less at ff_hot through the search-line edge, against 1.61 V released with the clock |
 | sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
 
@@ -151,11 +153,12 @@ generators, with explicit wires and no router. The mirror, the amplifier
 pairs, the replica mirror and the return-mirror outputs are placed in common
 centroid with dummies, the replica bank is an array of identical two-device
 stacks, and a substrate tie ring closes the cell. Logic gates have their PMOS
-directly above their NMOS, and the trunks of G, X, MI, PRESET and MISS are
-placed first, next to their rows. The floors, the VPRE generator, the
+directly above their NMOS, and the trunks of G, X, MI, PRESET, MISS and the
+cascode bias VCAS are placed first, next to their rows, so that no clock
+trunk runs beside VCAS. The floors, the VPRE generator, the
 reference bias and the long bias sinks have rows of their own, so that no row
 passes about 40 um and every N+ area stays within 20 um of the tie ring. The
-cell is 41.1 × 152.2 um (6,256 um² of drawn area by the LVS report).
+cell is 40.6 × 168.8 um (6,256 um² of drawn area by the LVS report).
 
 ![sense layout](doc/sense_layout.png)
 
