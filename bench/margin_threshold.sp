@@ -27,9 +27,12 @@ Xlatch latched MISS CLK VPWR VSS sg13g2_dlhq_1
 * decision is set by the time X takes to reach the MISS threshold, not by the
 * sign of its net current, so the level comes from a clocked sweep at tt on
 * the drawn sense: at 0.68 V the first MARGIN-low cycle is latched as a
-* match, at 0.74 V the MARGIN-high cycles are latched as misses, and 0.71 V
-* lies between. The level is valid at tt only.
-.param margin_level = 0.71
+* match, at 0.695 V the first MARGIN-high cycle is latched as a miss, and
+* 0.69 V lies between. At this level the decision turns on the cycle
+* before: the cycles that fail first are the first held cycle after a match
+* and the first MARGIN-high cycle after misses. The level is valid at tt
+* only.
+.param margin_level = 0.69
 Vlevel level 0 {margin_level}
 Vlevel_on level_on 0 pwl(0 0 9n 0 9.05n 1)
 Slevel SLB0 level level_on 0 level_switch

@@ -479,8 +479,9 @@ The figures of those runs stand in the README.
        more of the tail reaches G, and the tail is 40/0.5 on an 8/0.13 switch
        with a 450 ohm rppd resistor at its source, which holds its current at
        ff_hot near the old 12/0.5 tail's so that G still falls in a full
-       match there; the far-end miss meets its row, the loop_speed row stays
-       open
+       match there; the CLKB stage of the clock driver was made stronger, so
+       the tail starts 0.15 ns after CLK at ss_hot; the far-end miss is
+       1.21 ns, over its row by 14 ps, and the loop_speed row stays open
      - headroom bench (loop_speed row at ss_hot and sf_cold); power bench by
        block at tt
    * - 21
@@ -504,8 +505,9 @@ The figures of those runs stand in the README.
      - blocking
      - PRESET follows CLK through one inverter, a 2/0.13 dummy on CLKB takes
        back the clocked foot's charge, VBP and VTH are held through precharge
-       instead of reset, and the tail switch sits at the source; G still
-       lifts and X still dips at ff_hot and fs_hot, so both rows stay open
+       instead of reset, and the tail switch sits at the source; G lifts by
+       under 10 mV at ff_hot and fs_hot, and X still dips, from the mirror
+       outputs' current at VPRE, so the noise_x_drop row stays open
      - noise_margin bench at ff_hot and fs_hot on the extracted core
        (noise_margin, noise_gate_lift and noise_x_drop rows)
    * - 24
@@ -520,8 +522,10 @@ The figures of those runs stand in the README.
      - The held floor bias is sampled while it still moves
      - serious
      - VHOLD is sampled from floor_bias, a diode on the clocked bias branch of
-       the reference side, so the floor is settled in clocked use; the
-       replica part is still pumped above its DC value
+       the reference side, so the floor is settled in clocked use; VCAS is
+       routed clear of the clock trunks, since a 6 fF coupling to CLKB moved
+       it by 0.2 V at each edge, and the floors, in triode at ss_hot,
+       then gave some 20 % more current
      - reference bench at every corner (reference_clocked row)
    * - 26
      - ML rises above the supply in every full match

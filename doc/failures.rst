@@ -613,7 +613,9 @@ bench gave no wrong result at any corner, the noise case's MISS stayed at
 0.020 V at ff_hot, and the only rows it moved (gate_restored, noise_x_drop)
 fail already (fault run of the CI run of b5dbbf5, and signoff sim of the
 patched copy). The fault was replaced by gate_preset_clock, the preset
-switch's gate taken from CLK, which the input_cases row catches.
+switch's gate taken from CLK, which the input_cases row then caught; with
+the faster sense it is caught by the gate_restored row instead (entry
+"Preset fault no longer caught by the inputs bench" below).
 
 Amplifier too slow for the far-end miss
 ---------------------------------------
@@ -788,3 +790,33 @@ by 3 ps at one corner while each costs standby current or noise margin, and
 the range crossings and mismatch need far more room than that. The loop is
 the limit, as the loop_speed row says: the amplifier steers too little of
 the tail into G while MI is within a few thermal voltages of VTH.
+
+MARGIN decision level
+---------------------
+
+The first CI run of the faster sense taken again (commit 3605439) ended
+SIGNOFF FAIL for two reasons. The first: with the low line of bit 0 held at
+0.71 V, the margin_threshold bench at tt latched its three MARGIN-high
+cycles as misses (margin_decision row, 3 errors), since the mirror gain of 8
+and the higher preset move the clocked decision. A new clocked sweep at tt
+on copies of that run's deck gave: at 0.68 V the first held cycle, after a
+match, is latched as a match; at 0.695 V and above the first MARGIN-high
+cycle, after three misses, is latched as a miss; at 0.69 V every cycle is
+right. The bench now holds the line at 0.69 V. The window is about 15 mV
+wide, against about 60 mV for the sense of commit 17114c3, because at this
+level the decision turns on the cycle before.
+
+Preset fault no longer caught by the inputs bench
+-------------------------------------------------
+
+The second: the planted fault gate_preset_clock, which drives the switch
+from G to VPRE with CLK instead of PRESET, gave 0 input errors at every
+corner (fault stage of the same CI run), so the input_cases row no longer
+caught it. The 40/0.5 tail overpowers the 1 um switch, so G still rises on a
+miss although the switch holds it toward VPRE through the evaluation.
+On the patched tree at tt, ss_hot and ff_hot (signoff sim), the consecutive
+miss bench still gave every result right, but G stood 0.230, 0.189 and
+0.095 V apart before the rising edges after a miss and after a match,
+against 0.014, 0.019 and 0.012 V without the patch, and the model's error at
+tt stayed at 10.8 %. The fault is now expected to fail the gate_restored
+row, which is the row written for the preset.

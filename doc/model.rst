@@ -234,14 +234,19 @@ The whole-row run takes about half of each command's time.
 Planted fault
 -------------
 
-tests/faults/mirror_out_half.patch draws the four main mirror outputs at
-half their width in the schematic and in the layout script. The
-[[fault]] entry mirror_out_half expects the model_agreement row to fail.
+tests/faults/mirror_out_half.patch draws the eight main mirror outputs at
+half their width in the schematic and in the layout script, a mirror gain of
+4 where the model keeps 8. The [[fault]] entry mirror_out_half expects the
+model_agreement row to fail.
 
-The patched copy was run once at every corner with signoff sim (schematic
-cells, extracted sense), after the whole-row check learned to read an
-unreported miss. The model hardly moves, and the transistor delay grows by a
-third or more; at ss_hot MISS does not rise in the cycle at all.
+The patched copy of the tree of commit bd9a6b6 was run with signoff sim
+(schematic cells, extracted sense) at tt and ss_hot; the other three corners
+were not run for this design. The model's far-end delay moves by 3 to 4 %
+from the good design's (0.768 and 1.113 ns), and the transistor delay grows
+by 12 to 16 % (from 0.851 and 1.214 ns; model bench, signoff sim of the tree
+of bd9a6b6 without the patch). The whole-row miss
+at sf_cold, from the miss_delay bench of the same copy, rises from 1.102 to
+1.235 ns.
 
 .. list-table::
    :header-rows: 1
@@ -252,31 +257,20 @@ third or more; at ss_hot MISS does not rise in the cycle at all.
      - Transistors (ns)
      - Error (%)
    * - tt
-     - 0.914
-     - 1.352
-     - 32.4
+     - 0.735
+     - 0.957
+     - 23.2
    * - ss_hot
-     - 1.622
-     - MISS does not rise in the cycle
-     - 100 (unreported miss)
-   * - ff_hot
-     - 0.705
-     - 1.034
-     - 31.8
-   * - sf_cold
-     - 1.243
-     - 1.966
-     - 36.8
-   * - fs_hot
-     - 0.800
-     - 1.149
-     - 30.4
+     - 1.074
+     - 1.406
+     - 23.6
 
 Limits of the model
 -------------------
 
 The reference is the DC one with the clock held high. The clocked reference
-is 1.18 to 1.21 times it (reference_clocked row). The sigmas
+is 0.99 to 1.14 times it (reference_clocked row, signoff sim of the tree of
+commit bd9a6b6). The sigmas
 come from 8 samples, so they are known to about a quarter of their value.
 SATURATION_GAIN comes from a device of the mirror input's size alone, not from
 the drawn mirror.

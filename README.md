@@ -197,31 +197,38 @@ exchanges MARGIN and MARGIN_B on the switches of the MARGIN cascode's gate,
 in the schematic and the layout script alike, and the sense_margin_ratio row
 of the extracted sense catches it. tie_ring_sides drops the tie ring's long
 sides, and `make rules` reports the LU.b violation. signoff/mudtagmatch.toml
-runs three more: mirror_out_half draws the four main mirror outputs at half
-width and model_agreement catches it, gate_preset_clock drives the switch
-that joins G to VPRE from CLK instead of PRESET, so G is held at VPRE through
-every evaluation and the input_cases row catches the misses latched as
-matches, and pass_skips_bit39 is the sequencer's logic fault.
+runs three more: mirror_out_half draws the eight main mirror outputs at half
+width and model_agreement catches it (23.6 % at ss_hot and 23.2 % at tt,
+signoff sim of the patched tree of bd9a6b6; its far-end miss also rises to
+1.235 ns at sf_cold), gate_preset_clock drives the switch
+that joins G to VPRE from CLK instead of PRESET, so G is pulled toward VPRE
+through every evaluation and floats through every precharge, and the
+gate_restored row catches it (G 0.095 to 0.230 V apart before the edges
+after a miss and after a match at tt, ss_hot and ff_hot, signoff sim of the
+patched tree; every result stays right, because the 40/0.5 tail overpowers
+the 1 um switch), and pass_skips_bit39 is the sequencer's logic fault.
 
 ## Range crossings
 
 `make crossings` runs the headroom and inputs benches once at the crossings
 that the CI corners do not cover, with the extracted sense. It was run once
-on commit 6549aa0, whose sense and row are those of this design.
+on the tree of commit bd9a6b6, whose sense and row are those of this design
+(each bench through `signoff sim bench/crossings.toml`, as the Makefile
+target does).
 
 | Crossing | MOS, supply, temperature, passives | Miss delay | FOOT at MISS | Input errors |
 |---|---|---|---|---|
-| slow_cold | ss, 1.08 V, -20 C, wcs | 1.565 ns | 0.172 V | 0 |
-| fast_hot_low | ff, 1.08 V, 110 C, bcs | 1.191 ns | 0.240 V | 0 |
-| typical_cold | tt, 1.2 V, -20 C | 1.092 ns | 0.239 V | 0 |
-| typical_hot | tt, 1.2 V, 110 C | 1.231 ns | 0.270 V | 0 |
-| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.987 ns | 0.340 V | 0 |
-| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.570 ns | 0.195 V | 0 |
+| slow_cold | ss, 1.08 V, -20 C, wcs | 1.241 ns | 0.152 V | 0 |
+| fast_hot_low | ff, 1.08 V, 110 C, bcs | 0.871 ns | 0.203 V | 0 |
+| typical_cold | tt, 1.2 V, -20 C | 0.848 ns | 0.213 V | 0 |
+| typical_hot | tt, 1.2 V, 110 C | 0.916 ns | 0.231 V | 0 |
+| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.723 ns | 0.293 V | 0 |
+| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.149 ns | 0.158 V | 0 |
 
 Every input case is right at every crossing, the MARGIN-high miss included.
-At slow_cold and slow_bcs_passives the far-end miss takes as long as at
-ss_hot, above the 1.2 ns of the miss_delay row, and at four crossings FOOT
-stands above the 0.2 V that the foot_at_miss row allows at its own corners.
+At slow_cold the far-end miss takes longer than at ss_hot, above the 1.2 ns
+of the miss_delay row, and at four crossings FOOT stands above the 0.2 V
+that the foot_at_miss row allows at its own corners.
 Both are listed in signoff/pending.
 
 ## Ports
