@@ -318,7 +318,7 @@ Electrical characteristics
 ``cparasitic`` wire estimates. Mismatch rows use 30 fixed-seed samples.
 
 Every row comes from the sign-off run of one clean-clone CI run of commit
-b5dbbf5 (``.ci/run``, which ends in ``signoff run signoff/mudtagmatch.toml``),
+83ebf13 (``.ci/run``, which ends in ``signoff run signoff/mudtagmatch.toml``),
 unless it names another run. Where a figure is unmet, the row says so with
 its figure.
 
@@ -326,39 +326,42 @@ its figure.
    :header: Parameter, Limit, Figure, Corner, Netlist, Run, Status
    :widths: 24, 10, 20, 10, 9, 15, 12
 
-   "Miss delay, CLK to MISS at 50 %, one far-end branch, after a write that flips every bit", ≤ 1.2 ns (stretch ≤ 0.8 ns), 1.657 ns (1.447 ns with the schematic sense), ss_hot, extracted, "CI sign-off run of b5dbbf5, miss_delay bench", unmet
-   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, 0, every corner, extracted, "CI sign-off run of b5dbbf5, function bench", met
-   Wrong results with inputs at and outside their rules, 0, 0, every corner, extracted, "CI sign-off run of b5dbbf5, inputs bench", met
-   Wrong full matches after eight far-end misses of each branch polarity, 0, 0, every corner, extracted, "CI sign-off run of b5dbbf5, consecutive_miss bench", met
-   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 0, ss_hot, extracted, "CI sign-off run of b5dbbf5, margin bench", met
-   Highest MISS in a full match with one low search line at 0.24 V DC, ≤ 0.132 V, 0.016 V, ff_hot, extracted, "CI sign-off run of b5dbbf5, noise_margin bench", met
-   Rise of G and drop of X in that full match, "≤ 0.01 V, ≤ 0.1 V", "0.036 V and 0.118 V at ff_hot, 0.035 V and 0.118 V at fs_hot", "ff_hot, fs_hot", extracted, "CI sign-off run of b5dbbf5, noise_margin bench", unmet
-   "Highest ML in a full match, against the 1.65 V gate rating", ≤ 1.65 V, 1.427 V, "ff_hot, fs_hot", extracted, "CI sign-off run of b5dbbf5, noise_margin bench", met
-   "Branch current over reference, mean less 3 sigma", ≥ 2, 10.8, ss_hot, extracted, "CI sign-off run of b5dbbf5, discrimination bench", met
-   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 3.91, ff_hot, extracted, "CI sign-off run of b5dbbf5, discrimination bench", met
-   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, "0.236 at ss_hot, 0.135 at ff_hot, 0.087 at fs_hot", "ff_hot, fs_hot, ss_hot", extracted, "CI sign-off run of b5dbbf5, discrimination bench", unmet at ss_hot and ff_hot
-   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.956 to 2.042, tt, extracted, "CI sign-off run of b5dbbf5, discrimination bench", met
-   Clocked reference over the reference with CLK held high, 0.75 to 1.25, 1.18 to 1.21, every corner, extracted, "CI sign-off run of b5dbbf5, reference bench", met
-   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.505 mW (search drivers 0.256, sense 0.156, clock 0.093, idle sequencer behind its switch 0.000002)", tt, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b5dbbf5, power bench", unmet
-   "Standby current, clock stopped in precharge, 20 to 40 ns and 100 to 120 ns after the stop", ≤ 3 uA, "2.35 uA and 2.21 uA, the sequencer behind its switch included", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of b5dbbf5, standby bench", met
-   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.252 V at tt, 0.201 V at ss_hot, 0.189 V at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b5dbbf5, headroom bench", unmet at tt and ss_hot
-   Far search line at 80 % to 80 % of the branch current in the mirror, ≤ 0.3 ns, "0.925 ns at ss_hot, 0.811 ns at sf_cold", "ss_hot, sf_cold", extracted, "CI sign-off run of b5dbbf5, headroom bench", unmet
-   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.411 ns at tt, 0.709 ns at ss_hot, 0.596 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of b5dbbf5, headroom bench", unmet at ss_hot and sf_cold
-   "G 50 ps before each rising edge after a search, highest less lowest", ≤ 0.02 V, "0.022 V at ss_hot, 0.006 to 0.009 V elsewhere", every corner, extracted, "CI sign-off run of b5dbbf5, consecutive_miss bench", unmet at ss_hot
-   Overshoot of the mirrored current after steps into FOOT, ≤ 20 %, "9.6 to 19.8 %, highest at fs_hot", every corner, extracted, "CI sign-off run of b5dbbf5, stability bench", met
-   Drift of the mirrored current at the end of each step, ≤ 2 %, "0.064 % at fs_hot, the highest", every corner, extracted, "CI sign-off run of b5dbbf5, stability bench", met
-   Cycles to correct results after a restart from the low or the high held state, ≤ 12, 0, every corner, extracted, "CI sign-off run of b5dbbf5, restart_low and restart_high benches", met
-   Model far-end miss delay against the extracted transistors, ≤ 15 %, "2.6 to 5.6 %, highest at ff_hot", every corner, model and extracted, "CI sign-off run of b5dbbf5, model bench", met
-   "Self-test on transistors: PASS at the end, and its highest before, as shares of VDD", "≥ 0.9, ≤ 0.1", "0.998 or more at every corner; at most 0.034 before, at ff_hot", every corner, "extracted, sequencer on the kit's cell SPICE", "signoff sim of the self_test bench with its 50 ps step limit at tt, ss_hot, ff_hot and fs_hot, and a copy of the CI deck of b5dbbf5 with that limit at sf_cold", met
-   Sequencer bench failures and unknowns after reset, "0, 0", "0, 0", none, logic, "CI sign-off run of b5dbbf5, sequencer_bench", met
-   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of b5dbbf5, sequencer_flow", met
+   "Miss delay, CLK to MISS at 50 %, one far-end branch, after a write that flips every bit", ≤ 1.2 ns (stretch ≤ 0.8 ns), "1.214 ns (1.531 ns with the schematic sense, signoff sim of bd9a6b6)", ss_hot, extracted, "CI sign-off run of 83ebf13, miss_delay bench", unmet
+   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, 0, every corner, extracted, "CI sign-off run of 83ebf13, function bench", met
+   Wrong results with inputs at and outside their rules, 0, 0, every corner, extracted, "CI sign-off run of 83ebf13, inputs bench", met
+   Wrong full matches after eight far-end misses of each branch polarity, 0, 0, every corner, extracted, "CI sign-off run of 83ebf13, consecutive_miss bench", met
+   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 0, ss_hot, extracted, "CI sign-off run of 83ebf13, margin bench", met
+   Highest MISS in a full match with one low search line at 0.24 V DC, ≤ 0.132 V, 0.026 V, ff_hot, extracted, "CI sign-off run of 83ebf13, noise_margin bench", met
+   Rise of G and drop of X in that full match, "≤ 0.01 V, ≤ 0.1 V", "0.0056 V and 0.133 V at ff_hot, 0.0066 V and 0.144 V at fs_hot", "ff_hot, fs_hot", extracted, "CI sign-off run of 83ebf13, noise_margin bench", "G met, X unmet"
+   "Highest ML in a full match, against the 1.65 V gate rating", ≤ 1.65 V, 1.430 V, "ff_hot, fs_hot", extracted, "CI sign-off run of 83ebf13, noise_margin bench", met
+   "Branch current over reference, mean less 3 sigma", ≥ 2, 14.0, ss_hot, extracted, "CI sign-off run of 83ebf13, discrimination bench", met
+   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 2.24, ff_hot, extracted, "CI sign-off run of 83ebf13, discrimination bench", met
+   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, "0.234 at ss_hot, 0.259 at ff_hot, 0.118 at fs_hot", "ff_hot, fs_hot, ss_hot", extracted, "CI sign-off run of 83ebf13, discrimination bench", unmet
+   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.936 to 2.062, tt, extracted, "CI sign-off run of 83ebf13, discrimination bench", met
+   Clocked reference over the reference with CLK held high, 0.75 to 1.25, "0.99 to 1.14, highest at ss_hot", every corner, extracted, "CI sign-off run of 83ebf13, reference bench", met
+   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.609 mW (search drivers 0.262, sense 0.229, clock 0.118, idle sequencer behind its switch 0.000002)", tt, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 83ebf13, power bench", unmet
+   "Standby current, clock stopped in precharge, 20 to 40 ns and 100 to 120 ns after the stop", ≤ 3 uA, "2.46 uA and 2.28 uA, the sequencer behind its switch included", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 83ebf13, standby bench", met
+   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.222 V at tt, 0.167 V at ss_hot, 0.168 V at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of 83ebf13, headroom bench", unmet at tt
+   Far search line at 80 % to 80 % of the branch current in the mirror, ≤ 0.3 ns, "0.812 ns at ss_hot, 0.830 ns at sf_cold", "ss_hot, sf_cold", extracted, "CI sign-off run of 83ebf13, headroom bench", unmet
+   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.415 ns at tt, 0.738 ns at ss_hot, 0.613 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of 83ebf13, headroom bench", unmet at ss_hot and sf_cold
+   "G 50 ps before each rising edge after a search, highest less lowest", ≤ 0.02 V, "0.019 V at ss_hot, 0.012 to 0.017 V elsewhere", every corner, extracted, "CI sign-off run of 83ebf13, consecutive_miss bench", met
+   Overshoot of the mirrored current after steps into FOOT, ≤ 20 %, "10.5 to 18.9 %, highest at fs_hot", every corner, extracted, "CI sign-off run of 83ebf13, stability bench", met
+   Drift of the mirrored current at the end of each step, ≤ 2 %, "0.069 % at fs_hot, the highest", every corner, extracted, "CI sign-off run of 83ebf13, stability bench", met
+   Cycles to correct results after a restart from the low or the high held state, ≤ 12, 0, every corner, extracted, "CI sign-off run of 83ebf13, restart_low and restart_high benches", met
+   Model far-end miss delay against the extracted transistors, ≤ 15 %, "8.3 to 12.2 %, highest at ff_hot", every corner, model and extracted, "CI sign-off run of 83ebf13, model bench", met
+   "Self-test on transistors: PASS at the end, and its highest before, as shares of VDD", "≥ 0.9, ≤ 0.1", "0.998 or more at every corner; at most 0.034 before, at ff_hot", every corner, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 83ebf13, self_test bench", met
+   Sequencer bench failures and unknowns after reset, "0, 0", "0, 0", none, logic, "CI sign-off run of 83ebf13, sequencer_bench", met
+   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of 83ebf13, sequencer_flow", met
 
 Plots
 -----
 
 tools/plot_datasheet.py draws these plots from a sign-off run folder, and
 ``make datasheet`` reruns the far-end miss first to write its waveforms. Each
-plot names the run and the testbench that it comes from in its bottom line.
+plot names the run and the testbench that it comes from in its bottom line
+(give the run's name with DATASHEET_NAME, for example ``make datasheet
+DATASHEET_RUN=... DATASHEET_NAME="CI run of 83ebf13"``, or its folder is
+printed). The plots here come from the CI run of 83ebf13.
 The script needs matplotlib, and it exits with an error when an input is
 missing or cannot be read.
 

@@ -170,8 +170,8 @@ Results
 -------
 
 Each corner comes from the model bench of the CI sign-off run of commit
-b5dbbf5, the sense extracted from its drawn layout and the rest of the row on
-its schematic, with the mirror gain of 4 that the model takes as
+83ebf13, the sense extracted from its drawn layout and the rest of the row on
+its schematic, with the mirror gain of 8 that the model takes as
 MIRROR_RATIO. Delays are CLK at 50 % to MISS at 50 % for the miss at bit 39.
 The spread is over the 16 mismatch seeds, and the row's limit on the error is
 the specification's 15 %.
@@ -189,45 +189,45 @@ the specification's 15 %.
      - Branch over reference
      - Command (s)
    * - tt
-     - 1.078
-     - 1.122
-     - 3.9
-     - 0.071
-     - 1.119
-     - 4.6
-     - 158
-   * - ss_hot
-     - 1.614
-     - 1.657
-     - 2.6
-     - 0.115
-     - 1.666
-     - 3.8
-     - 148
-   * - ff_hot
-     - 0.847
-     - 0.898
-     - 5.6
-     - 0.044
-     - 0.884
-     - 4.5
-     - 140
-   * - sf_cold
-     - 1.364
-     - 1.416
-     - 3.7
-     - 0.121
-     - 1.430
+     - 0.768
+     - 0.851
+     - 9.7
+     - 0.033
+     - 0.792
      - 3.3
-     - 155
+     - 180
+   * - ss_hot
+     - 1.113
+     - 1.214
+     - 8.3
+     - 0.051
+     - 1.142
+     - 3.2
+     - 176
+   * - ff_hot
+     - 0.592
+     - 0.674
+     - 12.2
+     - 0.024
+     - 0.612
+     - 3.3
+     - 161
+   * - sf_cold
+     - 0.987
+     - 1.102
+     - 10.4
+     - 0.051
+     - 1.024
+     - 2.4
+     - 187
    * - fs_hot
-     - 0.953
-     - 1.007
-     - 5.3
-     - 0.050
-     - 0.989
-     - 5.1
-     - 160
+     - 0.662
+     - 0.750
+     - 11.7
+     - 0.024
+     - 0.680
+     - 3.9
+     - 167
 
 The whole-row run takes about half of each command's time.
 

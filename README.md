@@ -97,49 +97,49 @@ benches count the cycles of the wake-up.
 ## Results
 
 Every figure below comes from one `signoff run signoff/mudtagmatch.toml` on a
-clean clone of this design (the CI run of commit b5dbbf5), with the sense
+clean clone of this design (the CI run of commit 83ebf13), with the sense
 extracted from its drawn layout and the rest of the row on its schematic
 with the kit's `cparasitic` wire estimates, unless the row names another
 run. Mismatch rows use 30 fixed-seed samples. The row gives every result
 right at every corner, in the function, inputs, margin, consecutive-miss and
-restart benches, but at ss_hot MISS rises 1.657 ns after the clock, later
-than its 1.2 ns limit (1.814 ns before the revision), and the latch still
-reads it in time because it samples at the falling edge. signoff's own
-table labels every row "on the schematic", also those it simulates with the
-extracted sense.
+restart benches, but at ss_hot MISS rises 1.214 ns after the clock, 14 ps
+later than its 1.2 ns limit (1.657 ns with the sense of commit 17114c3,
+1.814 ns before the revision), and the latch still reads it in time because
+it samples at the falling edge. signoff's own table labels every row "on the
+schematic", also those it simulates with the extracted sense.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | function_typical, function | 0 errors | 0 at every corner | function | met |
-| miss_delay | ≤ 1.2 ns | 1.657 ns (1.447 ns with the schematic sense) | miss_delay, ss_hot | open |
-| miss_delay_stretch | ≤ 0.8 ns | 1.657 ns | miss_delay, ss_hot | stretch, unmet |
-| margin_detect (stretch) | 0 undetected | 0 of 80 | margin, ss_hot | met |
-| noise_margin | ≤ 0.132 V | 0.016 V at ff_hot | noise_margin, ff_hot | met |
-| discrimination_branch | ≥ 2 (mean − 3σ) | 10.8 | discrimination, ss_hot | met |
-| discrimination_leak | ≥ 2 (mean − 3σ) | 3.91 | discrimination, ff_hot | met |
-| power | ≤ 0.4 mW | 0.505 mW (search 0.256, sense 0.156, clock 0.093, idle sequencer behind its switch 0.000002) | power, tt | open |
-| standby | ≤ 3 uA | 2.35 uA with the routed sequencer behind its power switch | standby, ff_hot | met |
-| standby_late (own) | ≤ 3 uA | 2.21 uA from 100 ns after the stop | standby, ff_hot | met |
+| miss_delay | ≤ 1.2 ns | 1.214 ns (1.531 ns with the schematic sense, signoff sim of bd9a6b6) | miss_delay, ss_hot | open |
+| miss_delay_stretch | ≤ 0.8 ns | 1.214 ns | miss_delay, ss_hot | stretch, unmet |
+| margin_detect (stretch) | 0 undetected | 0 | margin, ss_hot | met |
+| noise_margin | ≤ 0.132 V | 0.026 V at ff_hot | noise_margin, ff_hot | met |
+| discrimination_branch | ≥ 2 (mean − 3σ) | 14.0 | discrimination, ss_hot | met |
+| discrimination_leak | ≥ 2 (mean − 3σ) | 2.24 | discrimination, ff_hot | met |
+| power | ≤ 0.4 mW | 0.609 mW (search 0.262, sense 0.229, clock 0.118, idle sequencer behind its switch 0.000002) | power, tt | open |
+| standby | ≤ 3 uA | 2.46 uA with the routed sequencer behind its power switch | standby, ff_hot | met |
+| standby_late (own) | ≤ 3 uA | 2.28 uA from 100 ns after the stop | standby, ff_hot | met |
 | input_cases (own) | 0 errors | 0 at every corner | inputs | met |
 | consecutive_miss (own) | 0 errors | 0 at every corner | consecutive_miss | met |
-| gate_restored (own) | ≤ 0.02 V | 0.022 V at ss_hot, 0.006 to 0.009 V elsewhere | consecutive_miss | open |
-| noise_gate_lift (own) | ≤ 0.01 V | 0.036 V at ff_hot, 0.035 V at fs_hot | noise_margin | open |
-| noise_x_drop (own) | ≤ 0.1 V | 0.118 V at ff_hot and fs_hot | noise_margin | open |
-| ml_overshoot (own) | ≤ 1.65 V | 1.427 V (1.607 V before the revision) | noise_margin, ff_hot and fs_hot | met |
-| foot_at_miss (own) | ≤ 0.2 V | 0.252 V at tt, 0.201 V at ss_hot, 0.189 V at sf_cold | headroom | open |
-| loop_speed (own) | ≤ 0.3 ns | 0.925 ns at ss_hot, 0.811 ns at sf_cold | headroom | open |
-| foot_rise (own) | ≤ 0.55 ns | 0.411 ns at tt, 0.709 ns at ss_hot, 0.596 ns at sf_cold | headroom | open |
-| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.236 at ss_hot, 0.135 at ff_hot, 0.087 at fs_hot | discrimination | open |
-| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.956 to 2.042 | discrimination, tt | met |
-| margin_decision (own) | 0 errors | 0, one low search line held at 0.71 V | margin_threshold, tt | met |
-| loop_overshoot (own) | ≤ 20 % | 9.6 to 19.8 %, highest at fs_hot | stability, every corner | met |
-| loop_settled (own) | ≤ 2 % | 0.064 % or less | stability, every corner | met |
-| reference_clocked (own) | 0.75 to 1.25 | 1.18 to 1.21 | reference, every corner | met |
+| gate_restored (own) | ≤ 0.02 V | 0.019 V at ss_hot, 0.012 to 0.017 V elsewhere | consecutive_miss | met |
+| noise_gate_lift (own) | ≤ 0.01 V | 0.0056 V at ff_hot, 0.0066 V at fs_hot | noise_margin | met |
+| noise_x_drop (own) | ≤ 0.1 V | 0.133 V at ff_hot, 0.144 V at fs_hot | noise_margin | open |
+| ml_overshoot (own) | ≤ 1.65 V | 1.430 V (1.607 V before the revision) | noise_margin, ff_hot and fs_hot | met |
+| foot_at_miss (own) | ≤ 0.2 V | 0.222 V at tt, 0.167 V at ss_hot, 0.168 V at sf_cold | headroom | open |
+| loop_speed (own) | ≤ 0.3 ns | 0.812 ns at ss_hot, 0.830 ns at sf_cold | headroom | open |
+| foot_rise (own) | ≤ 0.55 ns | 0.415 ns at tt, 0.738 ns at ss_hot, 0.613 ns at sf_cold | headroom | open |
+| idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.234 at ss_hot, 0.259 at ff_hot, 0.118 at fs_hot | discrimination | open |
+| margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.936 to 2.062 | discrimination, tt | met |
+| margin_decision (own) | 0 errors | 0, one low search line held at 0.69 V | margin_threshold, tt | met |
+| loop_overshoot (own) | ≤ 20 % | 10.5 to 18.9 %, highest at fs_hot | stability, every corner | met |
+| loop_settled (own) | ≤ 2 % | 0.069 % or less | stability, every corner | met |
+| reference_clocked (own) | 0.75 to 1.25 | 0.99 to 1.14, highest at ss_hot | reference, every corner | met |
 | restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner | restart benches | met |
-| model_agreement | ≤ 15 % | 2.6 to 5.6 %, highest at ff_hot | model, every corner | met |
+| model_agreement | ≤ 15 % | 8.3 to 12.2 %, highest at ff_hot | model, every corner | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failed checks, 0 unknown outputs | sequencer_bench | met |
 | sequencer setup, hold, route | ≥ 0 ns, 0 | 0.120 ns setup, 0.011 ns hold, 0 violations | sequencer_flow | met |
-| self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | 0.998 VDD or more at the end at every corner, at most 0.034 VDD before; sf_cold and the 50 ps step limit from later runs (see below) | self_test, every corner | met |
+| self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | 0.998 VDD or more at the end at every corner, at most 0.034 VDD before | self_test, every corner | met |
 
 Each open row stands in `signoff/pending` with its figure and the analysis,
 and CI prints that list. doc/failures.rst records the designs that were tried
@@ -158,29 +158,32 @@ cascode bias VCAS are placed first, next to their rows, so that no clock
 trunk runs beside VCAS. The floors, the VPRE generator, the
 reference bias and the long bias sinks have rows of their own, so that no row
 passes about 40 um and every N+ area stays within 20 um of the tie ring. The
-cell is 40.6 × 168.8 um (6,256 um² of drawn area by the LVS report).
+cell is 40.6 × 168.8 um (6,860 um² of drawn area, the sense.area_um2 figure
+of `signoff run signoff/sense.toml`).
 
 ![sense layout](doc/sense_layout.png)
 
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
-the kit's deck, LVS against cells/sense.spice (260 devices after parallel
+the kit's deck, LVS against cells/sense.spice (261 devices after parallel
 devices are merged), and the discrimination bench on the extracted netlist
-with its own rows. It ends SIGNOFF PASS on commit 6549aa0, and both of its
-planted faults are caught. The far-end miss at ss_hot takes 1.657 ns drawn
-and 1.447 ns on the schematic (miss_delay bench with and without
-`--schematic`, commit 6549aa0), so the drawing costs 0.21 ns, against 0.6 ns
-for the first drawn core and an aim of 0.15 ns. The extracted wire
-capacitance on the nets that set the speed is listed below (extracted netlist
-of that run).
+with its own rows. It ends SIGNOFF PASS in the CI run of commit 83ebf13, and
+both of its planted faults are caught. The far-end miss at ss_hot takes
+1.214 ns drawn and 1.531 ns on the schematic (miss_delay bench, the CI run
+of 83ebf13 and signoff sim with `--schematic` of the same sense at bd9a6b6),
+so the drawn core is 0.32 ns faster than its schematic, whose wire estimates
+now overstate the drawn wires; the sense of commit 6549aa0 lost 0.21 ns to
+its drawing and the first drawn core 0.6 ns. The extracted wire capacitance
+on the nets that set the speed is listed below: the sum of the coupling
+capacitors on each net in the extracted sense of that run.
 
 | Net | Wire (fF) | Net | Wire (fF) |
 |---|---|---|---|
-| G | 12.0 | VTH | 26.1 |
-| MI | 11.0 | VPRE | 34.6 |
-| X | 12.0 | reference_drain | 30.6 |
-| MISS | 5.7 | margin_drain | 28.3 |
-| PRESET | 6.6 | VCAS | 22.9 |
-| tail_main | 14.8 | ml_release | 6.9 |
+| G | 19.3 | VTH | 32.0 |
+| MI | 13.1 | VPRE | 35.2 |
+| X | 15.3 | reference_drain | 27.1 |
+| MISS | 7.4 | margin_drain | 25.5 |
+| PRESET | 9.0 | VCAS | 17.0 |
+| tail_main | 23.2 | ml_release | 10.6 |
 
 reference_drain and margin_drain sit behind the cascodes, so their wire no
 longer loads X as it falls.
@@ -304,42 +307,36 @@ with eight ngspice runs sharing eight cores. These are single observations.
 
 | Bench | Simulated time | Wall time |
 |---|---|---|
-| function | 410 ns | 19 to 22 min |
-| margin | 330 ns | 16 min (ss_hot) |
-| power | 166 ns, reltol 1e-3 | 7 min (tt) |
-| self_test | 92 ns, with the routed sequencer behind its switch, reltol 1e-3 | 4.6 to 5 min (6.2 min at sf_cold with the 50 ps step limit, in a separate run) |
-| consecutive_miss | 90 ns | 4 to 4.7 min |
-| inputs | 70 ns | 3.2 to 4.2 min |
-| noise_margin | 86 ns | 3.2 to 3.8 min |
-| model | block runs and the whole-row miss | 2.3 to 2.7 min a corner |
-| standby | 121 ns | 2.7 min (ff_hot) |
-| margin_threshold | 42 ns | 2.1 min (tt) |
-| restart_low, restart_high | 70 ns, reltol 1e-3 | 1.4 to 1.8 min |
-| headroom | 26 ns | 1.3 to 2.9 min |
-| miss_delay | 22 ns | 1.3 min (ss_hot) |
+| function | 410 ns | 22 to 24 min |
+| margin | 330 ns | 18 min (ss_hot) |
+| power | 166 ns, reltol 1e-3 | 8 min (tt) |
+| self_test | 92 ns, with the routed sequencer behind its switch, reltol 1e-3 | 5.2 to 5.7 min |
+| consecutive_miss | 90 ns | 4.4 to 4.8 min |
+| inputs | 70 ns | 3.6 to 4.4 min |
+| noise_margin | 86 ns | 3.6 to 4.3 min |
+| model | block runs and the whole-row miss | 2.7 to 3.1 min a corner |
+| standby | 121 ns | 3.1 min (ff_hot) |
+| margin_threshold | 42 ns | 2.2 min (tt) |
+| restart_low, restart_high | 70 ns, reltol 1e-3 | 1.5 to 1.9 min |
+| headroom | 26 ns | 1.5 to 1.6 min |
+| miss_delay | 22 ns | 1.5 min (ss_hot) |
 | sequencer_flow | OpenROAD flow on two cores | 1.1 min |
 | reference | clocked and DC | under 1 min |
 | stability | 445 ns of current steps | under 0.5 min |
-| discrimination | DC, 30 samples a corner | under 4 s a sample |
+| discrimination | DC, 30 samples a corner | under 7 s a sample |
 | sequencer_bench | Icarus | under 1 s |
 
 The times are from the deck's writing to the end of its log in the CI run of
-b5dbbf5, so a run that waited for a free core counts its wait too. The
+83ebf13, so a run that waited for a free core counts its wait too. The
 function, inputs and margin benches run at a reltol of 1e-4; the self-test,
 restart and power benches at ngspice's default of 1e-3, which halves them
 (at 1e-3 the function bench moved from 22 to 60 errors at ss_hot on the
 first drawn sense, where its late misses sat at the latch edge, so it stays
-at 1e-4). The whole `.ci/run` on a clean clone of b5dbbf5 took 47
-minutes and ended SIGNOFF FAIL, for two reasons that were mended after it:
-the self_test run at sf_cold stopped with a timestep too small, so that row
-had no figure there, and the planted fault then in the VPRE generator (its
-diode drawn at the mirror input's own size) turned no passing row into a
-failing one: it raised G before each edge by about 70 mV, but every result
-stayed right. The self_test bench now limits the step to 50 ps, and its runs
-of that deck at tt, ss_hot, ff_hot and fs_hot (signoff sim) and of a copy of
-the CI deck with that limit at sf_cold all end with PASS at 0.998 VDD or
-more. The new part's planted fault is now gate_preset_clock, which gave 6
-wrong results in the inputs bench at ss_hot and none at tt, ff_hot and
-sf_cold (fault run of `signoff run --only faults` on 02498c3). No whole CI run covers the mended
-commit. The CI time is above the aim of 30 minutes, which stands in
+at 1e-4). The whole `.ci/run` on a clean clone of 83ebf13 took 50.8 minutes
+and ended with `signoff run signoff/mudtagmatch.toml` at SIGNOFF OPEN (spec
+2100 s, every failing row on the pending list; faults 837 s, all three
+caught) and `signoff run signoff/sense.toml` at SIGNOFF PASS. The spec stage
+is bound by the cores: its runs add up to about 280 core-minutes, of which the
+five function runs take 112, so it cannot end much before 35 minutes on 8
+cores. The CI time is above the aim of 30 minutes, which stands in
 signoff/pending.
