@@ -73,7 +73,7 @@ clean:
 # the routed netlist and its SPICE subcircuit in build/sequencer
 SEQUENCER := build/sequencer/mudtagmatch_sequencer
 SEQUENCER_FLOW := rtl/mudtagmatch_sequencer.sv flow/config.mk flow/constraint.sdc \
-	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/final_timing.tcl flow/run.py
+	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/final_timing.tcl flow/run.py flow/folders.py
 
 .PHONY: sequencer-bench sequencer-flow sequencer-spice
 

@@ -6,7 +6,9 @@ model/mudtagmatch_model.sv is a real-number SystemVerilog model of the row
 lines in each high phase of CLK and raises MISS after the delay that the
 equations below give for the conducting position, provided the mirrored
 current beats the reference. MISS falls with CLK. Its parameters are fitted at
-each corner from block simulations of the row, and the model is checked
+each corner from block simulations of the row. They are declared once, in
+model/mudtagmatch_model_parameters.svh, which the model and its testbench both
+include, so you compile either with ``-I model``. The model is checked
 against the whole row on transistors by the model bench of
 signoff/mudtagmatch.toml.
 

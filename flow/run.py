@@ -8,11 +8,13 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from flow.folders import FolderError, work_folder  # noqa: E402
+
 FLOW = ROOT / "flow"
 DESIGN = "mudtagmatch_sequencer"
 PLATFORM = "ihp-sg13g2"
@@ -29,20 +31,6 @@ def need_file(path):
     if not path.is_file() or path.stat().st_size == 0:
         stop(f"{path} is missing or empty")
     return path
-
-
-def work_folder(requested):
-    if requested:
-        folder = Path(requested).resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "flow"
-    else:
-        folder = Path(tempfile.mkdtemp(prefix="sequencer_flow_", dir="/tmp"))
-    build = ROOT / "build"
-    if (folder == ROOT or ROOT in folder.parents) and build not in folder.parents:
-        stop(f"the work folder {folder} lies among the project's sources")
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
 
 
 def run_logged(command, log, env, cwd=None):
@@ -160,7 +148,10 @@ def main():
     for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             stop(f"{tool} is not installed")
-    work = work_folder(arguments.work)
+    try:
+        work = work_folder(arguments.work, "sequencer_flow_", "flow")
+    except FolderError as error:
+        stop(str(error))
     env = dict(os.environ, TMPDIR="/tmp")
 
     # run the stock flow to the final database

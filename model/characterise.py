@@ -133,7 +133,8 @@ def characterise_blocks(env):
 def run_model(parameters, folder):
     """Sweep every miss position over the fixed seeds in Icarus; return {(seed, position): delay}."""
     build = folder / "model_tb.vvp"
-    command = ["iverilog", "-g2012", "-o", str(build), f"-Pmudtagmatch_model_tb.SEEDS={SEEDS}"]
+    command = ["iverilog", "-g2012", "-I", str(MODEL.parent), "-o", str(build),
+               f"-Pmudtagmatch_model_tb.SEEDS={SEEDS}"]
     for name, value in sorted(parameters.items()):
         command.append(f"-Pmudtagmatch_model_tb.{name}={value:.9g}")
     command += [str(BENCH), str(MODEL)]

@@ -356,7 +356,7 @@ def run_model(tmp_path, reference_ua):
     bench = tmp_path / "check.sv"
     bench.write_text(MODEL_BENCH.replace("REFERENCE", repr(float(reference_ua))))
     build = tmp_path / "check.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(build), str(bench),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(build), str(bench),
                     str(ROOT / "model" / "mudtagmatch_model.sv")], check=True, timeout=60)
     result = subprocess.run(["vvp", "-n", str(build)], check=True, capture_output=True, text=True,
                             timeout=60)

@@ -2,15 +2,16 @@
 """Sequencer testbench runner."""
 
 import argparse
-import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from flow.folders import FolderError, kit_files, work_folder  # noqa: E402
+
 BENCH = ROOT / "tests" / "sequencer" / "mudtagmatch_sequencer_tb.sv"
 FIGURES = {
     "failures": re.compile(r"^total failed checks: (\d+)$"),
@@ -23,33 +24,11 @@ def stop(message):
     sys.exit(1)
 
 
-def kit_cells():
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        stop("PDK_ROOT is not set")
-    folder = Path(pdk) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    cells = [folder / "sg13g2_stdcell.v", folder / "sg13g2_udp.v"]
-    for path in cells:
-        if not path.is_file():
-            stop(f"kit cell model {path} is missing")
-    return cells
-
-
-def work_folder(requested):
-    if requested:
-        folder = Path(requested).resolve()
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        folder = Path(tempfile.mkdtemp(prefix="sequencer_bench_"))
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
-def compile_bench(sources, folder):
+def compile_bench(sources, folder, includes):
     image = folder / "sequencer_tb.vvp"
     log = folder / "compile.log"
     command = ["iverilog", "-g2012", "-s", "mudtagmatch_sequencer_tb", "-o", str(image)]
+    command += [f"-I{path}" for path in includes]
     command += [str(path) for path in sources]
     print("compiling: " + " ".join(command), flush=True)
     with open(log, "w") as handle:
@@ -107,12 +86,15 @@ def main():
     for path in sources:
         if not path.is_file():
             stop(f"{path} is missing")
-    sources += kit_cells()
+    try:
+        sources += kit_files("verilog", "sg13g2_stdcell.v", "sg13g2_udp.v")
+        folder = work_folder(arguments.work, "sequencer_bench_")
+    except FolderError as error:
+        stop(str(error))
 
     # build and run
-    folder = work_folder(arguments.work)
     print(f"run folder: {folder}", flush=True)
-    image = compile_bench(sources, folder)
+    image = compile_bench(sources, folder, [Path(arguments.model).parent])
     figures = read_figures(run_bench(image, folder))
 
     # report the figures
