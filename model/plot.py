@@ -1,8 +1,11 @@
 """Plot the model's miss delay against position"""
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
+
+from tools.plotting import pyplot, run_command, save_png
 
 
 class PlotError(Exception):
@@ -24,24 +27,19 @@ def read_delays(path):
             try:
                 seed, position, margin = int(row["seed"]), int(row["position"]), int(row["margin"])
                 delay = float(row["delay_ns"])
-            except (TypeError, ValueError) as error:
-                raise PlotError(f"{path}:{number}: {error}") from error
+            except (TypeError, ValueError):
+                raise PlotError(f"{path}:{number}: garbled row") from None
+            if not math.isfinite(delay) or delay <= 0:
+                raise PlotError(f"{path}:{number}: delay {delay} ns")
             if margin == 0:
                 rows.setdefault(seed, []).append((position, delay))
     if not rows:
-        raise PlotError(f"{path} holds no delay")
+        raise PlotError(f"{path} holds no MARGIN-low delay")
     return {seed: sorted(points) for seed, points in rows.items()}
 
 
 def plot(delays, output, title):
-    try:
-        import matplotlib
-    except ImportError as error:
-        raise PlotError("matplotlib is not installed") from error
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5, 3.2), dpi=120)
+    figure, axes = pyplot(PlotError).subplots(figsize=(5, 3.2), dpi=120)
     for seed, points in sorted(delays.items()):
         positions = [position for position, _ in points]
         values = [delay for _, delay in points]
@@ -54,9 +52,7 @@ def plot(delays, output, title):
     axes.set_title(title, fontsize=9)
     axes.legend(loc="best", fontsize=8)
     axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    pyplot.close(figure)
+    save_png(figure, output)
 
 
 def main(argv=None):
@@ -65,15 +61,14 @@ def main(argv=None):
     parser.add_argument("png", help="picture to write")
     parser.add_argument("--title", default="model miss delay over mismatch seeds")
     args = parser.parse_args(argv)
-    try:
+
+    def draw():
         delays = read_delays(args.csv)
         print(f"plotting {len(delays)} rows from {args.csv}")
         plot(delays, args.png, args.title)
-    except PlotError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"wrote {args.png}")
-    return 0
+        return f"wrote {args.png}"
+
+    return run_command("model.plot", draw, PlotError)
 
 
 if __name__ == "__main__":

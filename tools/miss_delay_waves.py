@@ -6,6 +6,9 @@ import shutil
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from tools.plotting import run_command  # noqa: E402
+
 NODES = ("v(CLK)", "v(MISS)", "v(xdut.foot)", "v(xdut.xsense.x)", "v(xdut.xsense.g)")
 WAVES = "miss_delay_waves.txt"
 DECK = "miss_delay_waves.sp"
@@ -82,13 +85,10 @@ def main(argv=None):
     parser.add_argument("--corner", default="ss_hot")
     args = parser.parse_args(argv)
 
-    try:
-        deck = write(args.run, args.out, args.corner)
-    except (DeckError, OSError) as error:
-        print(f"miss_delay_waves: error: {error}", file=sys.stderr)
-        return 1
-    print(f"miss_delay_waves: wrote {deck} from {args.run} at {args.corner}")
-    return 0
+    def deck():
+        return f"wrote {write(args.run, args.out, args.corner)} from {args.run} at {args.corner}"
+
+    return run_command("miss_delay_waves", deck, (DeckError, OSError))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 """Datasheet plots"""
 
 import argparse
-import csv
 import math
 import re
 import statistics
@@ -10,6 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model.plot import PlotError, read_delays  # noqa: E402
+from tools.plotting import pyplot, save_png  # noqa: E402
+
 DEFAULT_RUN = ROOT / "build/signoff/mudtagmatch"
 DEFAULT_WAVES = ROOT / "build/datasheet/miss_delay_ss_hot/miss_delay_waves.txt"
 
@@ -229,28 +232,10 @@ def waves_source(waves_path):
 
 def read_model_delays(path):
     """Return {seed: [(position, delay_ns)]} of the MARGIN-low rows of the model's CSV."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
-    needed = {"seed", "position", "margin", "delay_ns"}
-    rows = {}
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
-            raise DatasheetError(f"{path} lacks the columns {', '.join(sorted(needed))}")
-        for number, row in enumerate(reader, start=2):
-            try:
-                seed, position, margin = int(row["seed"]), int(row["position"]), int(row["margin"])
-                delay = float(row["delay_ns"])
-            except (TypeError, ValueError):
-                raise DatasheetError(f"{path}:{number}: garbled row") from None
-            if not math.isfinite(delay) or delay <= 0:
-                raise DatasheetError(f"{path}:{number}: delay {delay} ns")
-            if margin == 0:
-                rows.setdefault(seed, []).append((position, delay))
-    if not rows:
-        raise DatasheetError(f"{path} holds no MARGIN-low delay")
-    return {seed: sorted(points) for seed, points in rows.items()}
+    try:
+        return read_delays(path)
+    except PlotError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def worst_model_delay(delays):
@@ -261,27 +246,13 @@ def worst_model_delay(delays):
 
 # plotting
 
-def pyplot():
-    try:
-        import matplotlib
-    except ImportError:
-        raise DatasheetError("matplotlib is not installed, so no plot can be drawn") from None
-    matplotlib.use("Agg")
-    from matplotlib import pyplot as plot
-    return plot
-
-
 def save(figure, path, source):
-    figure.text(0.01, 0.01, source, fontsize=6, color="dimgray", ha="left", va="bottom")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=100)
-    plot = pyplot()
-    plot.close(figure)
+    save_png(figure, path, source, dpi=100)
     progress(f"wrote {path} ({Path(path).stat().st_size / 1000:.0f} kB)")
 
 
 def plot_waves(waves, path, source):
-    plot = pyplot()
+    plot = pyplot(DatasheetError)
     rise, delay = worst_delay(miss_delays(waves))
     start, stop = rise - 0.3e-9, rise + 2.4e-9
     chosen = [index for index, time in enumerate(waves["time"]) if start <= time <= stop]
@@ -320,7 +291,7 @@ def plot_waves(waves, path, source):
 
 
 def plot_model(delays, path, source):
-    plot = pyplot()
+    plot = pyplot(DatasheetError)
     by_position = {}
     for seed, points in delays.items():
         for position, delay in points:
@@ -347,7 +318,7 @@ def plot_model(delays, path, source):
 
 
 def plot_discrimination(ratios, path, source):
-    plot = pyplot()
+    plot = pyplot(DatasheetError)
     from matplotlib.ticker import ScalarFormatter
 
     figure, panels = plot.subplots(1, 2, figsize=(6.4, 3.4))
@@ -378,7 +349,7 @@ def plot_discrimination(ratios, path, source):
 
 
 def plot_power(figures, path, source):
-    plot = pyplot()
+    plot = pyplot(DatasheetError)
     figure, axes = plot.subplots(figsize=(5.2, 3.2))
     names = [name[:-3] for name in POWER_BLOCKS]
     values = [figures[name] for name in POWER_BLOCKS]

@@ -293,10 +293,10 @@ missing and calls `make test`.
 | tests/cases/ | generated stimulus, sampling measures and expected results, from tools/gen_stimulus.py |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | measure/ | the function-error measurement that the clocked benches run after ngspice |
-| tools/ | the netlist and stimulus generators, the kit rule script and the layout plot |
+| tools/ | the netlist and stimulus generators, the kit rule script, and the layout and datasheet plots with their shared helpers |
 | signoff/ | the configurations, the locked limits and the pending list |
 | rtl/ | the self-test sequencer |
-| flow/ | the sequencer's OpenROAD flow configuration and its script |
+| flow/ | the sequencer's OpenROAD flow configuration, its script and the kit and work folder lookup |
 | model/ | the real-number model, its characterisation command and plot |
 | doc/ | the datasheet, the model guide, the design review, the design failures and the plots |
 
