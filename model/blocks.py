@@ -70,17 +70,22 @@ def echo(name, expression):
     return [f"let {name} = {expression}", f'echo "{name} = $&{name}"']
 
 
-def sense_dc(header, netlist, root, vdd, sweeps=True):
-    """Sense with its row in evaluation: reference, leakage, branch, threshold, G and MISS transfers."""
-    lines = preamble("mudtagmatch model block: sense operating points", header, netlist, root,
-                     ["cells/tag_row.spice"])
+def held_sense(title, header, netlist, root, vdd, comment, clocks, nodes):
+    """Deck head of the sense held in evaluation beside its row, with ML high and MARGIN low."""
+    lines = preamble(title, header, netlist, root, ["cells/tag_row.spice"])
     lines += held_row(vdd, miss=False)
     lines += sense_supplies(vdd)
-    lines += ["* sense held in evaluation with X at mid-supply",
-              "Xsense ML FOOT CLK CLKB MARGIN MISS VPWR VSS sense",
-              f"Vclk CLK 0 {vdd}", "Vclkb CLKB 0 0", "Vmargin MARGIN 0 0",
-              f"Vml ML 0 {vdd}", f"Vx xsense.x 0 {vdd / 2}",
-              "Iinject VPWR FOOT 0", "Vmiss MISS 0 0", ""]
+    lines += [f"* {comment}", "Xsense ML FOOT CLK CLKB MARGIN MISS VPWR VSS sense"]
+    lines += clocks + ["Vmargin MARGIN 0 0", f"Vml ML 0 {vdd}"] + nodes + [""]
+    return lines
+
+
+def sense_dc(header, netlist, root, vdd, sweeps=True):
+    """Sense with its row in evaluation: reference, leakage, branch, threshold, G and MISS transfers."""
+    lines = held_sense("mudtagmatch model block: sense operating points", header, netlist, root, vdd,
+                       "sense held in evaluation with X at mid-supply",
+                       [f"Vclk CLK 0 {vdd}", "Vclkb CLKB 0 0"],
+                       [f"Vx xsense.x 0 {vdd / 2}", "Iinject VPWR FOOT 0", "Vmiss MISS 0 0"])
     lines += gate_force(closed=True)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "",
                "* reference alone, G held low", "op"]
@@ -106,15 +111,11 @@ def sense_dc(header, netlist, root, vdd, sweeps=True):
 
 def sense_ac(header, netlist, root, vdd, gate_v, foot_v):
     """Small-signal capacitance of X, G, FOOT and the clock pins, each node held by its own source."""
-    lines = preamble("mudtagmatch model block: sense node capacitances", header, netlist, root,
-                     ["cells/tag_row.spice"])
-    lines += held_row(vdd, miss=False)
-    lines += sense_supplies(vdd)
-    lines += ["* sense held in evaluation, each measured node on a source",
-              "Xsense ML FOOT CLK CLKB MARGIN MISS VPWR VSS sense",
-              f"Vclk CLK 0 dc {vdd} ac 0", "Vclkb CLKB 0 dc 0 ac 0", "Vmargin MARGIN 0 0",
-              f"Vml ML 0 {vdd}", f"Vx xsense.x 0 dc {vdd} ac 0",
-              f"Vg xsense.g 0 dc {gate_v} ac 0", f"Vfoot_hold FOOT 0 dc {foot_v} ac 0", ""]
+    lines = held_sense("mudtagmatch model block: sense node capacitances", header, netlist, root, vdd,
+                       "sense held in evaluation, each measured node on a source",
+                       [f"Vclk CLK 0 dc {vdd} ac 0", "Vclkb CLKB 0 dc 0 ac 0"],
+                       [f"Vx xsense.x 0 dc {vdd} ac 0", f"Vg xsense.g 0 dc {gate_v} ac 0",
+                        f"Vfoot_hold FOOT 0 dc {foot_v} ac 0"])
     lines += ["Xmiss_wire MISS VSS cparasitic c=5f", ""]
     omega = "(2*3.14159265359*1e7)"
     control = [".control"]
