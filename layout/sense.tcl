@@ -519,6 +519,13 @@ foreach entry $devices {
     if {$row in $logic_rows && $name ni $listed} {error "$name is in $row but in no logic column"}
 }
 
+# Collect a stub in its row's channel, each net listed once
+proc add_stub {row kind net x} {
+    global stub_positions channel_nets
+    if {![info exists stub_positions($row,$kind,$net)]} {lappend channel_nets($row,$kind) $net}
+    lappend stub_positions($row,$kind,$net) $x
+}
+
 # Plan each row along x and collect its stubs by channel
 set content_right 0.0
 foreach {row type} $all_rows {
@@ -536,9 +543,7 @@ foreach {row type} $all_rows {
         lappend placed [list $cell $origin_x $columns $gates]
         foreach kind {sd gate} nets [list $columns $gates] positions [list [dict get $cell columns] [dict get $cell gates]] {
             foreach net $nets position $positions {
-                if {$net eq "."} continue
-                if {![info exists stub_positions($row,$kind,$net)]} {lappend channel_nets($row,$kind) $net}
-                lappend stub_positions($row,$kind,$net) [expr {$origin_x + $position}]
+                if {$net ne "."} {add_stub $row $kind $net [expr {$origin_x + $position}]}
             }
         }
         set x [expr {$origin_x + [dict get $cell right] + $diffusion_gap}]
@@ -547,10 +552,7 @@ foreach {row type} $all_rows {
         set x [expr {$x - $diffusion_gap + 0.6}]
         lappend ties $x
         set x [expr {$x + 1.0}]
-        foreach tie $ties {
-            if {![info exists stub_positions($row,sd,VPWR)]} {lappend channel_nets($row,sd) VPWR}
-            lappend stub_positions($row,sd,VPWR) [expr {$tie + 0.5}]
-        }
+        foreach tie $ties {add_stub $row sd VPWR [expr {$tie + 0.5}]}
     }
     foreach kind {gate sd} {
         if {![info exists channel_nets($row,$kind)]} {set channel_nets($row,$kind) {}}
@@ -591,13 +593,17 @@ foreach capacitor [lsort -real -decreasing -index 1 $capacitors] {
 }
 set content_right [expr {max($content_right, $cap_left)}]
 
+# List a net's stub positions, one list a channel
+proc channel_stubs {net} {
+    global spans stub_positions
+    if {![dict exists $spans $net]} {return {}}
+    lmap channel [dict get $spans $net] {set stub_positions([join $channel ,],$net)}
+}
+
 # Place a trunk where it adds the least wire load
 proc place_trunk {net low high first last} {
-    global trunks reach spans stub_positions
-    set channels {}
-    if {[dict exists $spans $net]} {
-        set channels [lmap channel [dict get $spans $net] {set stub_positions([join $channel ,],$net)}]
-    }
+    global trunks reach
+    set channels [channel_stubs $net]
     set best ""
     for {set x $first} {$x <= $last + 1e-6} {set x [expr {$x + 0.05}]} {
         if {[crowded $x $low $high]} continue
@@ -629,9 +635,9 @@ foreach net [dict keys $spans] {
 
 # Give a net a Metal4 trunk within reach of its stubs
 proc free_trunk {entry} {
-    global left content_right stub_positions spans
+    global left content_right
     lassign $entry net - low high
-    set xs [concat {*}[lmap channel [dict get $spans $net] {set stub_positions([join $channel ,],$net)}]]
+    set xs [concat {*}[channel_stubs $net]]
     place_trunk $net $low $high [expr {max($left, [tcl::mathfunc::min {*}$xs] - 4.0)}] \
         [expr {min($content_right, [tcl::mathfunc::max {*}$xs] + 4.0)}]
 }
