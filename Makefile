@@ -73,7 +73,8 @@ clean:
 # the routed netlist and its SPICE subcircuit in build/sequencer
 SEQUENCER := build/sequencer/mudtagmatch_sequencer
 SEQUENCER_FLOW := rtl/mudtagmatch_sequencer.sv flow/config.mk flow/constraint.sdc \
-	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/final_timing.tcl flow/run.py flow/folders.py
+	flow/make_tracks.tcl flow/fastroute.tcl flow/post_cts.tcl flow/final_timing.tcl flow/write_cdl.tcl \
+	flow/run.py flow/folders.py
 
 .PHONY: sequencer-bench sequencer-flow sequencer-spice
 
@@ -83,14 +84,14 @@ sequencer-bench:
 sequencer-flow:
 	$(PYTHON) flow/run.py --out build/sequencer
 
-$(SEQUENCER).v: $(SEQUENCER_FLOW)
+$(SEQUENCER).v $(SEQUENCER).spice &: $(SEQUENCER_FLOW)
 	$(PYTHON) flow/run.py --out build/sequencer
 
-$(SEQUENCER).spice: $(SEQUENCER).v tools/netlist_to_spice.py
-	$(PYTHON) tools/netlist_to_spice.py $< -o $@ --instance build/sequencer/sequencer_instance.spice \
-		--net TEST=TEST_SEQ --net VPWR=VSEQ
+# the bench's instance of the routed subcircuit, on the switched rail and TEST_SEQ
+build/sequencer/sequencer_instance.spice: $(SEQUENCER).spice tools/subcircuit_instance.py
+	$(PYTHON) tools/subcircuit_instance.py $< -o $@ --net TEST=TEST_SEQ --net VDD=VSEQ
 
-sequencer-spice: $(SEQUENCER).spice
+sequencer-spice: build/sequencer/sequencer_instance.spice
 
 # datasheet plots from a sign-off run; the waveforms come from a copy of its
 # miss_delay deck at ss_hot, run without -b so that wrdata finds the vectors

@@ -13,7 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from flow.folders import FolderError, work_folder  # noqa: E402
+from flow.folders import FolderError, kit_files, work_folder  # noqa: E402
 
 FLOW = ROOT / "flow"
 DESIGN = "mudtagmatch_sequencer"
@@ -149,6 +149,7 @@ def main():
         if shutil.which(tool) is None:
             stop(f"{tool} is not installed")
     try:
+        masters = kit_files("cdl", "sg13g2_stdcell.cdl")[0]
         work = work_folder(arguments.work, "sequencer_flow_", "flow")
     except FolderError as error:
         stop(str(error))
@@ -185,10 +186,14 @@ def main():
     print(f"  check_setup: {len(unchecked)} lines in {work / 'check_setup.rpt'}", flush=True)
 
     # write the SPICE subcircuit
+    # The masters are the kit's CDL, whose pin order matches the kit's cell
+    # SPICE that the benches include, and not the flow platform's copy.
     spice = work / f"{DESIGN}.spice"
-    result = subprocess.run([sys.executable, ROOT / "tools" / "netlist_to_spice.py", netlist, "-o", spice])
-    if result.returncode != 0:
-        stop("the SPICE subcircuit could not be written")
+    run_logged(["openroad", "-no_init", "-no_splash", "-exit", FLOW / "write_cdl.tcl"], work / "write_cdl.log",
+               dict(env, FINAL_ODB=str(odb), CDL_MASTERS=str(masters), CDL_OUT=str(spice)), cwd=work)
+    written = sum(1 for line in need_file(spice).read_text().splitlines() if line.startswith("X"))
+    if written != cell_count(netlist):
+        stop(f"{spice} holds {written} cells, the routed netlist {cell_count(netlist)}")
     if arguments.out:
         out = Path(arguments.out)
         out.mkdir(parents=True, exist_ok=True)

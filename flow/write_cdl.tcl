@@ -1,0 +1,4 @@
+# Routed sequencer as a CDL subcircuit
+
+read_db $::env(FINAL_ODB)
+write_cdl -masters $::env(CDL_MASTERS) $::env(CDL_OUT)

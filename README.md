@@ -234,6 +234,33 @@ of the miss_delay row, and at four crossings FOOT stands above the 0.2 V
 that the foot_at_miss row allows at its own corners.
 Both are listed in signoff/pending.
 
+## Routed sequencer
+
+`make sequencer-spice` runs flow/run.py, which takes the sequencer through the
+kit's stock OpenROAD flow and then writes the routed design as a CDL
+subcircuit with OpenROAD's `write_cdl` (flow/write_cdl.tcl). The masters are
+the kit's sg13g2_stdcell.cdl, whose pin order is that of the kit's cell SPICE,
+which the benches include. The flow platform's copy of that CDL differs from
+the kit's and is not used. The self_test, power and standby benches include
+the subcircuit with one instance of it, which tools/subcircuit_instance.py
+writes from the subcircuit's port line. The instance puts TEST on TEST_SEQ
+and VDD on the switched rail VSEQ, and gives each bus bit the bench's node
+name (SEQ_SL[3] on SEQ_SL3), because `write_cdl` orders the ports by name and
+keeps the brackets.
+
+The routed Verilog of this flow run is byte for byte the one that the CI run
+of 83ebf13 used, and the CDL holds the same 238 cells with the same
+connections as the SPICE subcircuit that the project wrote from that Verilog
+before, when compared cell by cell with each internal net matched by the pins
+that it joins. The self-test gives the same figures to every printed digit:
+
+| Corner | Figure | CI run of 83ebf13 | signoff sim of the tree with the flow's netlist |
+|---|---|---|---|
+| tt | pass_share | 0.999916 | 0.999916 |
+| tt | early_share | 0.0240319 | 0.0240319 |
+| ss_hot | pass_share | 0.998259 | 0.998259 |
+| ss_hot | early_share | 0.0244511 | 0.0244511 |
+
 ## Ports
 
 The SPICE top is `mudtagmatch` in cells/mudtagmatch.spice. Its supply port is
