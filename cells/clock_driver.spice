@@ -15,7 +15,8 @@ Xclk_n CLKI clk_b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2 $ fall near 0.18 ns a
 * CLKB carries the sense's 8 um tail switch, 4 um MISS PMOS and 2 um MISS
 * NMOS and foot dummy, about 40 fF with its wire. The falling edge starts the
 * tail, so it sets part of the far-end miss delay (0.03 ns at ss_hot against
-* half these falling-edge widths); the rising edge clears MISS in precharge.
+* the 1.4 um NMOS and 2.2 um PMOS before); the rising edge clears MISS in
+* precharge.
 Xmid_p clk_mid clk_b VPWR VPWR sg13_lv_pmos w=4.4u l=0.13u $ sets CLKB fall against CLKI rise, drives the 4.2 um NMOS
 Xmid_n clk_mid clk_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ sets CLKB rise against CLKI fall, on in standby
 Xclkb_p CLKB clk_mid VPWR VPWR sg13_lv_pmos w=6u l=0.13u $ MISS under a tenth of VDD 0.5 ns after CLK falls at ss_hot, on in standby
