@@ -57,6 +57,7 @@ crossings: netlists stimulus layout
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim bench/crossings.toml headroom --corner $$corner --out build/crossings/headroom_$$corner || exit 1; \
 		$(SIGNOFF) sim bench/crossings.toml inputs --corner $$corner --out build/crossings/inputs_$$corner || exit 1; \
+		$(SIGNOFF) sim bench/crossings.toml write_setup --corner $$corner --out build/crossings/write_setup_$$corner || exit 1; \
 	done
 
 # plot the model's miss delay against position over its seeds, from the last signoff run at MODEL_CORNER

@@ -44,13 +44,15 @@ Xpass_seq_p we_sel TESTB SEQ_WE VPWR sg13_lv_pmos w=0.5u l=0.13u $ full swing fo
 
 * Buffer WENB and WEN
 * WEN is taken from its own two-stage path, so it doesn't wait for the WENB
-* edge, and is ready before CLKI when WE arrives 0.3 ns before CLK.
-Xwenb_p WENB we_sel VPWR VPWR sg13_lv_pmos w=1u l=0.13u $ WENB rise ends a write, has slack
+* edge, and is settled before CLKI when WE rises or falls 0.3 ns before CLK.
+* WENB rises only about 0.65 ns after CLK then, so after a write it is the
+* WEN fall alone that keeps the word line shut in the next cycle.
+Xwenb_p WENB we_sel VPWR VPWR sg13_lv_pmos w=1u l=0.13u $ WENB rise only releases the header and the bit-line PMOS
 Xwenb_n WENB we_sel VSS VSS sg13_lv_nmos w=1.8u l=0.13u $ fall of the WENB net and the header gate
-Xsel_p we_sel_b we_sel VPWR VPWR sg13_lv_pmos w=0.4u l=0.13u $ light load, non-critical edge
-Xsel_n we_sel_b we_sel VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ light load, drives the WEN rise
+Xsel_p we_sel_b we_sel VPWR VPWR sg13_lv_pmos w=1.5u l=0.13u $ drives the 4 um WEN NMOS, on in standby
+Xsel_n we_sel_b we_sel VSS VSS sg13_lv_nmos w=1u l=0.13u $ drives the WEN rise against the larger gate
 Xwen_p WEN we_sel_b VPWR VPWR sg13_lv_pmos w=5u l=0.18u ng=2 $ 80 fF rise, L 0.18 cuts its standby leak to a third
-Xwen_n WEN we_sel_b VSS VSS sg13_lv_nmos w=1u l=0.13u $ WEN fall has the whole low phase
+Xwen_n WEN we_sel_b VSS VSS sg13_lv_nmos w=4u l=0.13u $ WEN down 0.03 ns before CLK at ss_hot with WE settled 0.3 ns ahead, on in standby
 
 * Buffer TEST
 * TEST is static during a run, so these are sized for leakage only.

@@ -820,3 +820,22 @@ miss bench still gave every result right, but G stood 0.230, 0.189 and
 against 0.014, 0.019 and 0.012 V without the patch, and the model's error at
 tt stayed at 10.8 %. The fault is now expected to fail the gate_restored
 row, which is the row written for the preset.
+
+Write enable released late
+--------------------------
+
+With WE and WDATA returning low 0.3 ns before CLK rose, at the late end of
+their window, the cycle after a write wrote again at ss_hot. The 1 um NMOS
+that pulls WEN down, behind a 0.4 um PMOS in the inverter before it, had
+been sized for the rising edge only, and WEN crossed half supply 0.33 ns
+after CLK while clk_row rose at 0.14 ns. The word line opened to 1.07 V with
+the write drivers still enabled, the word was overwritten with WDATA, and
+the four full matches that followed were latched as misses (write_setup
+bench, schematic clock driver, extracted sense). At slow_cold the word line
+rose to 0.58 V and no cell flipped. No bench had moved WE within 1 ns of the
+rise. WEN's NMOS is now 4 um, the PMOS before it 1.5 um and that inverter's
+NMOS 1 um, so WEN falls 0.03 ns before CLK at ss_hot. On copies of the
+write_setup deck with WE and WDATA settled only 0.2 and 0.1 ns before the
+rise, the word line stayed under 5 mV at ss_hot and at slow_cold, and the
+write that WE starts 0.3 ns before the rise opens the word line 0.01 ns
+later than before. All standby devices of the change are on in standby.

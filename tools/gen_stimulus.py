@@ -14,6 +14,7 @@ PERIOD_NS = 4.0
 START_NS = 2.0
 EDGE_NS = 0.05
 INPUT_LEAD_NS = 1.0
+WINDOW_SETUP_NS = 0.3
 SOURCE_OHMS = 1000
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -247,6 +248,24 @@ def inputs_cycles():
             write(word), write_window, search(word, 0)]
 
 
+def write_setup_cycles():
+    """Writes whose WE and WDATA edges end 0.3 ns before CLK rises, at both ends of the write."""
+    late = -(WINDOW_SETUP_NS + EDGE_NS)
+    word = 0xAAAAAAAAAA
+    cycles = [write(0), search(0)]
+    for stored, after in ((word, 0), (~word & MASK, word)):
+        written = write(stored)
+        written.we_change_ns = late
+        written.note = "write, WE and WDATA settled 0.3 ns before CLK rose"
+        # return WE low late, with WDATA changed to a word that would overwrite the cells
+        ended = search(stored)
+        ended.extra["wdata"] = after
+        ended.we_change_ns = late
+        ended.note = f"match, WE low and WDATA {after:010X} settled 0.3 ns before CLK rose"
+        cycles += [written, ended, search(stored), search(stored, BITS - 1 if after == 0 else 0)]
+    return cycles
+
+
 def power_cycles():
     rng = random.Random(2029)
     word = rng.getrandbits(BITS)
@@ -317,6 +336,7 @@ BENCHES = {
     "margin": margin_cycles,
     "miss_delay": miss_delay_cycles,
     "inputs": inputs_cycles,
+    "write_setup": write_setup_cycles,
     "power": power_cycles,
     "noise_margin": noise_cycles,
     "restart": restart_cycles,
