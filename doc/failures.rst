@@ -839,3 +839,24 @@ write_setup deck with WE and WDATA settled only 0.2 and 0.1 ns before the
 rise, the word line stayed under 5 mV at ss_hot and at slow_cold, and the
 write that WE starts 0.3 ns before the rise opens the word line 0.01 ns
 later than before. All standby devices of the change are on in standby.
+
+Held floor bias after a long clock stop
+---------------------------------------
+
+Every bench started from the operating point with CLK high, where SAMPLE
+joins VHOLD to the settled floor bias. After a long clock stop VHOLD sits
+near VPWR instead, and at ss_hot it stays there (1.00 V after 20 cycles,
+miss_delay_stop bench). Waveforms of the miss_delay and miss_delay_stop
+benches at ss_hot show why: SAMPLE reaches only 0.43 V by the falling edge
+and peaks at 0.65 V just after it, so the 0.3/0.13 sampling switch barely
+conducts, and VHOLD keeps the level that it starts from. From the CLK-high
+start that level is the settled one, which hid the fault. With VHOLD near
+VPWR the floors and the VPRE generator's floor devices carry nothing, so
+VPRE follows G through the preset and G starts each evaluation at about
+its last level (0.13 V after a match and 0.22 V after a miss, 50 ps before
+the edges, against 0.28 to 0.30 V in the miss_delay bench from the CLK-high
+start). The far-end miss then takes 1.365 ns at ss_hot against 1.214 ns,
+and the first far-end miss after the stop reaches MISS too late for the
+latch (restart_stop bench, 3 cycles at ss_hot, within the 12 that the
+restart rows allow). The far-end miss after a stop stands in
+signoff/pending, and the sense is unchanged.
