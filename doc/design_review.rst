@@ -453,7 +453,9 @@ causes of its late miss were isolated by one-change runs with ideal levels,
 used only as measurements. The rows below are the findings of that reading and
 of the review of the revised plan that followed. The fix column gives what the
 revised sense took, and the last column the run that now covers each row.
-The figures of those runs stand in the README.
+The figures of those runs stand in the README. Rows 27 and 28 come from
+later runs of the whole row at the edge of the write window and after a
+long clock stop.
 
 .. list-table::
    :header-rows: 1
@@ -535,3 +537,15 @@ The figures of those runs stand in the README.
      - noise_margin bench at ff_hot and fs_hot (ml_overshoot row, against
        the 1.65 V gate rating of the process specification, sections 2.1 and
        2.2)
+   * - 27
+     - WE falling 0.3 ns before the rise leaves WEN high past clk_row at
+       ss_hot, and the next cycle rewrites the word
+     - serious
+     - WEN's NMOS is 4 um, behind a 1.5 um PMOS
+     - write_setup bench at every corner and crossing
+   * - 28
+     - After a long clock stop VHOLD stays near VPWR at ss_hot, where SAMPLE
+       barely opens its switch, and the far-end miss slows to 1.365 ns
+     - serious
+     - none yet, listed in signoff/pending
+     - miss_delay_stop and restart_stop benches

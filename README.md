@@ -54,8 +54,9 @@ of 80 off compare branches, one full match of leakage, through a replica
 amplifier regulated to the same VTH, a replica mirror of gain eight and a
 PMOS return mirror of gain ten, so it is eighty full-match leakages, matched
 to the main mirror's gain. The floor part is a PMOS biased from the held
-bias VHOLD, and it keeps the reference up at the slow corner where leakage is
-smallest. The return outputs reach X through a PMOS cascode, so their drains
+bias VHOLD, and once VHOLD has been sampled it keeps the reference up at the
+slow corner where leakage is smallest. After a long clock stop VHOLD stays
+near VPWR at ss_hot, where SAMPLE barely opens its switch. The return outputs reach X through a PMOS cascode, so their drains
 hold still while X falls. A bias branch of its own runs while CLK is high
 and makes the cascode gate VCAS, about 0.7 V under VPWR, and the floor bias,
 which VHOLD samples late in each evaluation. The replica gate RG and VHOLD
@@ -71,7 +72,8 @@ the slow corners, so only a clock stop and never a precharge phase sets it. STOP
 mirror outputs' foot and the replica chain's cascode, and the reference bias
 branch runs only while CLK is high, so in a clock stop the sense draws
 nothing beyond leakage and G, VPRE and the held nodes decay. The restart
-benches count the cycles of the wake-up.
+benches count the cycles of the wake-up, restart_stop from the operating
+point with CLK low, the state that a long stop leaves.
 
 | Device | Size | Reason |
 |---|---|---|
@@ -80,7 +82,7 @@ benches count the cycles of the wake-up.
 | pair loads | 4/0.26 NMOS | a quarter of the first cut's gate area on the pair's nodes |
 | foot dummy | 2/0.13 NMOS on CLKB, drain and source on MI | takes back the clocked foot's channel charge at the edge |
 | mirror | 2/0.26 input, eight 2/0.26 outputs folded over two rows on an 8/0.13 foot, 4/0.13 cascode | gain of eight toward X, so X falls early in G's rise; the foot opens only in a clock stop |
-| G preset | 1/0.13 NMOS on PRESET to VPRE | restores G within one precharge after a miss |
+| G preset | 1/0.13 NMOS on PRESET to VPRE | joins G to VPRE in precharge; after a long clock stop, while VHOLD is near VPWR, VPRE follows G |
 | VPRE generator | five 2/1 and eight 0.8/2 PMOS into an 18/0.26 diode | the mirror output at about 0.85 of the reference at VPRE |
 | stop detector | 0.15/3.5 PMOS ramp, 0.15/0.5 and 0.3/0.13 inverters | STOP only after a low phase well beyond 2 ns |
 | replica bank | 80 stacks of two 0.5/0.13 NMOS | one full match of off branches |
@@ -92,27 +94,32 @@ benches count the cycles of the wake-up.
 | MISS gate | 4 um series PMOS, 2 um clock NMOS | early rise as X falls (2 um lagged X by 0.18 ns at ss_hot); under a tenth of VDD 0.5 ns into precharge, where 1 um left it at 0.31 V |
 | loop threshold | 0.5/18.4 rppd under a 0.5/16 rhigh, 64 um² MIM | VTH near 53 mV at ss_hot, high enough that MI sits well under it in a full match at ff_hot |
 | match-line precharge | 2/0.13 PMOS, released by two inverters with a 0.15/0.7 NMOS | ML held at 1.43 V or less at ff_hot through the search-line edge, against 1.61 V released with the clock |
-| sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 1.6 ns after CLK at ss_hot and 0.8 ns at ff_hot until just after the fall |
+| sampling delay | 0.15/1.8 NMOS, 1 um PMOS | SAMPLE from 0.98 ns after CLK at ff_hot until just after the fall; at ss_hot it reaches only 0.43 V by the fall and 0.65 V just after it |
 
 ## Results
 
 Every figure below comes from one `signoff run signoff/mudtagmatch.toml` on a
-clean clone of this design (the CI run of commit 83ebf13), with the sense
+clean clone (the CI run of commit 83ebf13), with the sense
 extracted from its drawn layout and the rest of the row on its schematic
 with the kit's `cparasitic` wire estimates, unless the row names another
-run. Mismatch rows use 30 fixed-seed samples. The row gives every result
-right at every corner, in the function, inputs, margin, consecutive-miss and
-restart benches, but at ss_hot MISS rises 1.214 ns after the clock, 14 ps
-later than its 1.2 ns limit (1.657 ns with the sense of commit 17114c3,
-1.814 ns before the revision), and the latch still reads it in time because
-it samples at the falling edge. signoff's own table labels every row "on the
+run. That design differs from this one only in the clock driver's WE path,
+which the write_setup row covers. Mismatch rows use 30 fixed-seed samples.
+The row gives every result right at every corner, in the function, inputs,
+write_setup, margin, consecutive-miss and restart benches, except the first
+far-end miss after a long clock stop at ss_hot. At ss_hot MISS rises
+1.214 ns after the clock from the operating point with CLK high, after a
+write, 14 ps later than its 1.2 ns limit (1.657 ns with the sense of commit
+17114c3, 1.814 ns before the revision), and 1.365 ns after a long clock
+stop, for the far-end miss after a full match. The latch still reads both
+in time because it samples at the falling edge. signoff's own table labels every row "on the
 schematic", also those it simulates with the extracted sense.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | function_typical, function | 0 errors | 0 at every corner | function | met |
-| miss_delay | ≤ 1.2 ns | 1.214 ns (1.531 ns with the schematic sense, signoff sim of bd9a6b6) | miss_delay, ss_hot | open |
-| miss_delay_stretch | ≤ 0.8 ns | 1.214 ns | miss_delay, ss_hot | stretch, unmet |
+| miss_delay | ≤ 1.2 ns | 1.214 ns from the operating point with CLK high, after a write (1.531 ns with the schematic sense, signoff sim of bd9a6b6); 1.365 ns after a long clock stop, far-end miss after a full match | miss_delay and miss_delay_stop, ss_hot | open |
+| miss_delay_after_stop (own) | ≤ 1.2 ns | 1.365 ns (signoff sim of 5f38184) | miss_delay_stop, ss_hot | open |
+| miss_delay_stretch | ≤ 0.8 ns | 1.214 ns from the operating point with CLK high | miss_delay, ss_hot | stretch, unmet |
 | margin_detect (stretch) | 0 undetected | 0 | margin, ss_hot | met |
 | noise_margin | ≤ 0.132 V | 0.026 V at ff_hot | noise_margin, ff_hot | met |
 | discrimination_branch | ≥ 2 (mean − 3σ) | 14.0 | discrimination, ss_hot | met |
@@ -121,8 +128,9 @@ schematic", also those it simulates with the extracted sense.
 | standby | ≤ 3 uA | 2.46 uA with the routed sequencer behind its power switch | standby, ff_hot | met |
 | standby_late (own) | ≤ 3 uA | 2.28 uA from 100 ns after the stop | standby, ff_hot | met |
 | input_cases (own) | 0 errors | 0 at every corner | inputs | met |
+| write_setup (own) | 0 errors | 0 at every corner (signoff sim of c92dfe9) | write_setup | met |
 | consecutive_miss (own) | 0 errors | 0 at every corner | consecutive_miss | met |
-| gate_restored (own) | ≤ 0.02 V | 0.019 V at ss_hot, 0.012 to 0.017 V elsewhere | consecutive_miss | met |
+| gate_restored (own) | ≤ 0.02 V | 0.019 V at ss_hot, 0.012 to 0.017 V elsewhere, from the operating point with CLK high; after a long clock stop G spreads far wider (0.088 V at ss_hot, 0.145 V at tt in miss_delay_stop, signoff sim of 5f38184) | consecutive_miss | met |
 | noise_gate_lift (own) | ≤ 0.01 V | 0.0056 V at ff_hot, 0.0066 V at fs_hot | noise_margin | met |
 | noise_x_drop (own) | ≤ 0.1 V | 0.133 V at ff_hot, 0.144 V at fs_hot | noise_margin | open |
 | ml_overshoot (own) | ≤ 1.65 V | 1.430 V (1.607 V before the revision) | noise_margin, ff_hot and fs_hot | met |
@@ -136,6 +144,7 @@ schematic", also those it simulates with the extracted sense.
 | loop_settled (own) | ≤ 2 % | 0.069 % or less | stability, every corner | met |
 | reference_clocked (own) | 0.75 to 1.25 | 0.99 to 1.14, highest at ss_hot | reference, every corner | met |
 | restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner | restart benches | met |
+| restart_stop (own) | ≤ 12 cycles | 3 at ss_hot, 0 elsewhere (signoff sim of 5f38184) | restart_stop | met |
 | model_agreement | ≤ 15 % | 8.3 to 12.2 %, highest at ff_hot | model, every corner | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failed checks, 0 unknown outputs | sequencer_bench | met |
 | sequencer setup, hold, route | ≥ 0 ns, 0 | 0.120 ns setup, 0.011 ns hold, 0 violations | sequencer_flow | met |
@@ -167,9 +176,11 @@ of `signoff run signoff/sense.toml`).
 the kit's deck, LVS against cells/sense.spice (261 devices after parallel
 devices are merged), and the discrimination bench on the extracted netlist
 with its own rows. It ends SIGNOFF PASS in the CI run of commit 83ebf13, and
-both of its planted faults are caught. The far-end miss at ss_hot takes
-1.214 ns drawn and 1.531 ns on the schematic (miss_delay bench, the CI run
-of 83ebf13 and signoff sim with `--schematic` of the same sense at bd9a6b6),
+both of its planted faults are caught. From the operating point with CLK
+high, the far-end miss at ss_hot takes 1.214 ns drawn and 1.531 ns on the
+schematic (miss_delay bench, the CI run of 83ebf13 and signoff sim with
+`--schematic` of the same sense at bd9a6b6), and 1.365 ns drawn after a long
+clock stop (miss_delay_stop bench, signoff sim of 5f38184),
 so the drawn core is 0.32 ns faster than its schematic, whose wire estimates
 now overstate the drawn wires; the sense of commit 6549aa0 lost 0.21 ns to
 its drawing and the first drawn core 0.6 ns. The extracted wire capacitance
@@ -213,22 +224,25 @@ the 1 um switch), and pass_skips_bit39 is the sequencer's logic fault.
 
 ## Range crossings
 
-`make crossings` runs the headroom and inputs benches once at the crossings
-that the CI corners do not cover, with the extracted sense. It was run once
-on the tree of commit bd9a6b6, whose sense and row are those of this design
-(each bench through `signoff sim bench/crossings.toml`, as the Makefile
-target does).
+`make crossings` runs the headroom, inputs and write_setup benches once at
+the crossings that the CI corners do not cover, with the extracted sense.
+It was run once on the tree of commit c92dfe9, whose sense and row are
+those of this design (each bench through `signoff sim bench/crossings.toml`,
+as the Makefile target does). The headroom and inputs figures are the same
+to the printed digit as on the tree of bd9a6b6, before the clock driver's
+WE path changed.
 
-| Crossing | MOS, supply, temperature, passives | Miss delay | FOOT at MISS | Input errors |
-|---|---|---|---|---|
-| slow_cold | ss, 1.08 V, -20 C, wcs | 1.241 ns | 0.152 V | 0 |
-| fast_hot_low | ff, 1.08 V, 110 C, bcs | 0.871 ns | 0.203 V | 0 |
-| typical_cold | tt, 1.2 V, -20 C | 0.848 ns | 0.213 V | 0 |
-| typical_hot | tt, 1.2 V, 110 C | 0.916 ns | 0.231 V | 0 |
-| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.723 ns | 0.293 V | 0 |
-| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.149 ns | 0.158 V | 0 |
+| Crossing | MOS, supply, temperature, passives | Miss delay | FOOT at MISS | Input errors | Write window errors |
+|---|---|---|---|---|---|
+| slow_cold | ss, 1.08 V, -20 C, wcs | 1.241 ns | 0.152 V | 0 | 0 |
+| fast_hot_low | ff, 1.08 V, 110 C, bcs | 0.871 ns | 0.203 V | 0 | 0 |
+| typical_cold | tt, 1.2 V, -20 C | 0.848 ns | 0.213 V | 0 | 0 |
+| typical_hot | tt, 1.2 V, 110 C | 0.916 ns | 0.231 V | 0 | 0 |
+| fast_wcs_passives | ff, 1.32 V, 110 C, wcs | 0.723 ns | 0.293 V | 0 | 0 |
+| slow_bcs_passives | ss, 1.08 V, 110 C, bcs | 1.149 ns | 0.158 V | 0 | 0 |
 
-Every input case is right at every crossing, the MARGIN-high miss included.
+Every input case is right at every crossing, the MARGIN-high miss included,
+and so is every search after a write at the late end of the write window.
 At slow_cold the far-end miss takes longer than at ss_hot, above the 1.2 ns
 of the miss_delay row, and at four crossings FOOT stands above the 0.2 V
 that the foot_at_miss row allows at its own corners.
@@ -272,7 +286,7 @@ the benches' vdd parameter.
 | VPWR, VSS | supply | 1.08 to 1.32 V |
 | CLK | input | 250 MHz clock; high evaluates, low precharges |
 | TAG0..39, TAGB0..39 | input | search tag and complement; change from 0.3 ns after CLK falls until 0.3 ns before it rises |
-| WDATA0..39, WE | input | write port, same window; written while CLK and WE are high |
+| WDATA0..39, WE | input | write port, same window (settled 0.3 ns before CLK rises); written while CLK and WE are high |
 | TEST | input | hands the search and write lines to the sequencer and powers it through its header switch; low holds it in reset and off; raise it within 0.5 ns after a CLK rise, and the self-test starts at the next rise, because the switch releases the sequencer's reset 1.7 to 2.7 ns after TEST |
 | MARGIN | input | doubles the reference; change only while CLK is low |
 | SEQ_SL0..39, SEQ_SLB0..39, SEQ_WDATA0..39, SEQ_WE | input | sequencer side of the TEST multiplexers, driven by the sequencer |
