@@ -175,14 +175,14 @@ Every figure of this datasheet is taken at one of the corners below.
 Operation
 ---------
 
-While CLK is low the row precharges. ML is pulled to VPWR and held there until
-the search lines have risen in the next evaluation, X is held high,
+While CLK is low the row precharges. ML is pulled to VPWR and held there
+until the search lines have risen in the next evaluation, X is held high,
 FOOT and the mirror input are held at VSS, the mirror gate is held at a
-preset level that tracks the corner (after a long clock stop at ss_hot,
-near its level of the last evaluation, as Restart count explains), the
-search lines are low and MISS is low. You set up the next operation in this phase. TAG, TAGB, WDATA and WE
-may change from 0.3 ns after CLK falls and must be settled 0.3 ns before it
-rises. MARGIN must change only while CLK is low.
+preset level that tracks the corner (after a long clock stop at ss_hot, near
+its level of the last evaluation, as Restart count explains), the search
+lines are low and MISS is low. You set up the next operation in this phase.
+TAG, TAGB, WDATA and WE may change from 0.3 ns after CLK falls and must be
+settled 0.3 ns before it rises. MARGIN must change only while CLK is low.
 
 When CLK rises the row evaluates. In a search (WE low) the search drivers
 raise SL or SLB on every bit, and a bit that differs from its stored value
@@ -314,10 +314,10 @@ correct results start at the third cycle (a count of 3); at the other
 corners every result was correct from the first cycle. At ss_hot the floor
 bias VHOLD stays near VPWR after such a stop for as long as the clock runs,
 because the sampling switch barely opens there, so the far-end miss stays
-slower than after a settled start (the miss delay row below). The self_test testbench
-runs the whole self-test on transistors, with the routed sequencer on the
-PDK's cell SPICE driving the row, and PASS rose at the end and never before
-at every corner.
+slower than after a settled start (the miss delay row below). The self_test
+testbench runs the whole self-test on transistors, with the routed sequencer
+on the PDK's cell SPICE driving the row, and PASS rose at the end and never
+before at every corner.
 
 Electrical characteristics
 --------------------------
@@ -327,42 +327,41 @@ Electrical characteristics
 ``cparasitic`` wire estimates. Mismatch rows use 30 fixed-seed samples.
 
 Every row comes from the sign-off run of one clean-clone CI run of commit
-83ebf13 (``.ci/run``, which ends in ``signoff run signoff/mudtagmatch.toml``),
-unless it names another run. That design differs from this one only in the
-clock driver's WE path, which the write window row covers. Where a figure is unmet, the row says so with
-its figure.
+6418f58 (``.ci/run``, which ends in
+``signoff run signoff/mudtagmatch.toml``), unless it names another run.
+Where a figure is unmet, the row says so with its figure.
 
 .. csv-table::
    :header: Parameter, Limit, Figure, Corner, Netlist, Run, Status
    :widths: 24, 10, 20, 10, 9, 15, 12
 
-   "Miss delay, CLK to MISS at 50 %, one far-end branch", ≤ 1.2 ns (stretch ≤ 0.8 ns), "1.214 ns from the operating point with CLK high, after a write that flips every bit (1.531 ns with the schematic sense, signoff sim of bd9a6b6); 1.365 ns after a long clock stop, far-end miss after a full match", ss_hot, extracted, "CI sign-off run of 83ebf13, miss_delay bench; signoff sim of 5f38184, miss_delay_stop bench", unmet
-   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, 0, every corner, extracted, "CI sign-off run of 83ebf13, function bench", met
-   Wrong results with inputs at and outside their rules, 0, 0, every corner, extracted, "CI sign-off run of 83ebf13, inputs bench", met
-   "Wrong results after writes whose WE and WDATA rise, then fall with WDATA changed, 0.3 ns before CLK rises", 0, 0, "every corner and crossing", extracted, "signoff sim of c92dfe9, write_setup bench", met
-   Wrong full matches after eight far-end misses of each branch polarity, 0, 0, every corner, extracted, "CI sign-off run of 83ebf13, consecutive_miss bench", met
-   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 0, ss_hot, extracted, "CI sign-off run of 83ebf13, margin bench", met
-   Highest MISS in a full match with one low search line at 0.24 V DC, ≤ 0.132 V, 0.026 V, ff_hot, extracted, "CI sign-off run of 83ebf13, noise_margin bench", met
-   Rise of G and drop of X in that full match, "≤ 0.01 V, ≤ 0.1 V", "0.0056 V and 0.133 V at ff_hot, 0.0066 V and 0.144 V at fs_hot", "ff_hot, fs_hot", extracted, "CI sign-off run of 83ebf13, noise_margin bench", "G met, X unmet"
-   "Highest ML in a full match, against the 1.65 V gate rating", ≤ 1.65 V, 1.430 V, "ff_hot, fs_hot", extracted, "CI sign-off run of 83ebf13, noise_margin bench", met
-   "Branch current over reference, mean less 3 sigma", ≥ 2, 14.0, ss_hot, extracted, "CI sign-off run of 83ebf13, discrimination bench", met
-   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 2.24, ff_hot, extracted, "CI sign-off run of 83ebf13, discrimination bench", met
-   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, "0.234 at ss_hot, 0.259 at ff_hot, 0.118 at fs_hot", "ff_hot, fs_hot, ss_hot", extracted, "CI sign-off run of 83ebf13, discrimination bench", unmet
-   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.936 to 2.062, tt, extracted, "CI sign-off run of 83ebf13, discrimination bench", met
-   Clocked reference over the reference with CLK held high, 0.75 to 1.25, "0.99 to 1.14, highest at ss_hot", every corner, extracted, "CI sign-off run of 83ebf13, reference bench", met
-   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.609 mW (search drivers 0.262, sense 0.229, clock 0.118, idle sequencer behind its switch 0.000002)", tt, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 83ebf13, power bench", unmet
-   "Standby current, clock stopped in precharge, 20 to 40 ns and 100 to 120 ns after the stop", ≤ 3 uA, "2.46 uA and 2.28 uA, the sequencer behind its switch included", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 83ebf13, standby bench", met
-   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.222 V at tt, 0.167 V at ss_hot, 0.168 V at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of 83ebf13, headroom bench", unmet at tt
-   Far search line at 80 % to 80 % of the branch current in the mirror, ≤ 0.3 ns, "0.812 ns at ss_hot, 0.830 ns at sf_cold", "ss_hot, sf_cold", extracted, "CI sign-off run of 83ebf13, headroom bench", unmet
-   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.415 ns at tt, 0.738 ns at ss_hot, 0.613 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of 83ebf13, headroom bench", unmet at ss_hot and sf_cold
-   "G 50 ps before each rising edge after a search, highest less lowest, from the operating point with CLK high", ≤ 0.02 V, "0.019 V at ss_hot, 0.012 to 0.017 V elsewhere; after a long clock stop far wider (0.088 V at ss_hot and 0.145 V at tt, miss_delay_stop bench, signoff sim of 5f38184)", every corner, extracted, "CI sign-off run of 83ebf13, consecutive_miss bench", met
-   Overshoot of the mirrored current after steps into FOOT, ≤ 20 %, "10.5 to 18.9 %, highest at fs_hot", every corner, extracted, "CI sign-off run of 83ebf13, stability bench", met
-   Drift of the mirrored current at the end of each step, ≤ 2 %, "0.069 % at fs_hot, the highest", every corner, extracted, "CI sign-off run of 83ebf13, stability bench", met
-   "Cycles to correct results after a restart from the low or the high held state, and after a long clock stop", ≤ 12, "0 at every corner; after a long clock stop 3 at ss_hot, 0 elsewhere", every corner, extracted, "CI sign-off run of 83ebf13, restart_low and restart_high benches; signoff sim of 5f38184, restart_stop bench", met
-   Model far-end miss delay against the extracted transistors, ≤ 15 %, "8.3 to 12.2 %, highest at ff_hot", every corner, model and extracted, "CI sign-off run of 83ebf13, model bench", met
-   "Self-test on transistors: PASS at the end, and its highest before, as shares of VDD", "≥ 0.9, ≤ 0.1", "0.998 or more at every corner; at most 0.034 before, at ff_hot", every corner, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 83ebf13, self_test bench", met
-   Sequencer bench failures and unknowns after reset, "0, 0", "0, 0", none, logic, "CI sign-off run of 83ebf13, sequencer_bench", met
-   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of 83ebf13, sequencer_flow", met
+   "Miss delay, CLK to MISS at 50 %, one far-end branch", ≤ 1.2 ns (stretch ≤ 0.8 ns), "1.214 ns from the operating point with CLK high, after a write that flips every bit (1.531 ns with the schematic sense, signoff sim of bd9a6b6); 1.365 ns after a long clock stop, far-end miss after a full match", ss_hot, extracted, "CI sign-off run of 6418f58, miss_delay and miss_delay_stop benches", unmet
+   "Wrong results in 100 searches (full match, near and far misses), or MISS above a tenth of the supply in precharge", 0, 0, every corner, extracted, "CI sign-off run of 6418f58, function bench", met
+   Wrong results with inputs at and outside their rules, 0, 0, every corner, extracted, "CI sign-off run of 6418f58, inputs bench", met
+   "Wrong results after writes whose WE and WDATA rise, then fall with WDATA changed, 0.3 ns before CLK rises", 0, 0, "every corner; every crossing", extracted, "CI sign-off run of 6418f58, write_setup bench; make crossings on the tree of c92dfe9", met
+   Wrong full matches after eight far-end misses of each branch polarity, 0, 0, every corner, extracted, "CI sign-off run of 6418f58, consecutive_miss bench", met
+   "Undetected single-bit misses with MARGIN high, of 80 (stretch goal)", 0, 0, ss_hot, extracted, "CI sign-off run of 6418f58, margin bench", met
+   Highest MISS in a full match with one low search line at 0.24 V DC, ≤ 0.132 V, 0.026 V, ff_hot, extracted, "CI sign-off run of 6418f58, noise_margin bench", met
+   Rise of G and drop of X in that full match, "≤ 0.01 V, ≤ 0.1 V", "0.0058 V and 0.124 V at ff_hot, 0.0068 V and 0.144 V at fs_hot", "ff_hot, fs_hot", extracted, "CI sign-off run of 6418f58, noise_margin bench", "G met, X unmet"
+   "Highest ML in a full match, against the 1.65 V gate rating", ≤ 1.65 V, 1.430 V, "ff_hot, fs_hot", extracted, "CI sign-off run of 6418f58, noise_margin bench", met
+   "Branch current over reference, mean less 3 sigma", ≥ 2, 14.0, ss_hot, extracted, "CI sign-off run of 6418f58, discrimination bench", met
+   "Reference over full-match leakage, mean less 3 sigma", ≥ 2, 2.24, ff_hot, extracted, "CI sign-off run of 6418f58, discrimination bench", met
+   "Mirror output with no branch over reference, mean plus 3 sigma", ≤ 0.1, "0.234 at ss_hot, 0.259 at ff_hot, 0.118 at fs_hot", "ff_hot, fs_hot, ss_hot", extracted, "CI sign-off run of 6418f58, discrimination bench", unmet
+   "Reference with MARGIN high over MARGIN low, mean less and plus 3 sigma", 1.9 to 2.1, 1.936 to 2.062, tt, extracted, "CI sign-off run of 6418f58, discrimination bench", met
+   Clocked reference over the reference with CLK held high, 0.75 to 1.25, "0.99 to 1.14, highest at ss_hot", every corner, extracted, "CI sign-off run of 6418f58, reference bench", met
+   "Power at 250 MHz, random tags with half misses, drivers included", ≤ 0.4 mW, "0.609 mW (search drivers 0.262, sense 0.229, clock 0.118, idle sequencer behind its switch 0.000002)", tt, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 6418f58, power bench", unmet
+   "Standby current, clock stopped in precharge, 20 to 40 ns and 100 to 120 ns after the stop", ≤ 3 uA, "2.47 uA and 2.28 uA, the sequencer behind its switch included", ff_hot, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 6418f58, standby bench", met
+   "FOOT when MISS crosses 50 %, one far-end branch", ≤ 0.2 V, "0.222 V at tt, 0.167 V at ss_hot, 0.168 V at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of 6418f58, headroom bench", unmet at tt
+   Far search line at 80 % to 80 % of the branch current in the mirror, ≤ 0.3 ns, "0.812 ns at ss_hot, 0.815 ns at sf_cold", "ss_hot, sf_cold", extracted, "CI sign-off run of 6418f58, headroom bench", unmet
+   "CLK to FOOT at 0.1 V, one far-end branch", ≤ 0.55 ns, "0.415 ns at tt, 0.738 ns at ss_hot, 0.613 ns at sf_cold", "tt, ss_hot, sf_cold", extracted, "CI sign-off run of 6418f58, headroom bench", unmet at ss_hot and sf_cold
+   "G 50 ps before each rising edge after a search, highest less lowest, from the operating point with CLK high", ≤ 0.02 V, "0.019 V at ss_hot, 0.010 to 0.017 V elsewhere; after a long clock stop far wider (0.088 V at ss_hot in the miss_delay_stop bench, 0.145 V at tt in its signoff sim of 5f38184)", every corner, extracted, "CI sign-off run of 6418f58, consecutive_miss bench", met
+   Overshoot of the mirrored current after steps into FOOT, ≤ 20 %, "10.5 to 18.9 %, highest at fs_hot", every corner, extracted, "CI sign-off run of 6418f58, stability bench", met
+   Drift of the mirrored current at the end of each step, ≤ 2 %, "0.069 % at fs_hot, the highest", every corner, extracted, "CI sign-off run of 6418f58, stability bench", met
+   "Cycles to correct results after a restart from the low or the high held state, and after a long clock stop", ≤ 12, "0 at every corner; after a long clock stop 3 at ss_hot, 0 elsewhere", every corner, extracted, "CI sign-off run of 6418f58, restart_low, restart_high and restart_stop benches", met
+   Model far-end miss delay against the extracted transistors, ≤ 15 %, "8.3 to 13.0 %, highest at ff_hot", every corner, model and extracted, "CI sign-off run of 6418f58, model bench", met
+   "Self-test on transistors: PASS at the end, and its highest before, as shares of VDD", "≥ 0.9, ≤ 0.1", "0.998 or more at every corner; at most 0.034 before, at ff_hot", every corner, "extracted, sequencer on the kit's cell SPICE", "CI sign-off run of 6418f58, self_test bench", met
+   Sequencer bench failures and unknowns after reset, "0, 0", "0, 0", none, logic, "CI sign-off run of 6418f58, sequencer_bench", met
+   "Sequencer setup and hold slack over the slow and fast Liberty corners with a 5 % derate, routing violations", "≥ 0 ns, ≥ 0 ns, 0", "0.120 ns, 0.011 ns, 0", "slow, fast", routed, "CI sign-off run of 6418f58, sequencer_flow", met
 
 Plots
 -----

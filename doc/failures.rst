@@ -838,7 +838,14 @@ NMOS 1 um, so WEN falls 0.03 ns before CLK at ss_hot. On copies of the
 write_setup deck with WE and WDATA settled only 0.2 and 0.1 ns before the
 rise, the word line stayed under 5 mV at ss_hot and at slow_cold, and the
 write that WE starts 0.3 ns before the rise opens the word line 0.01 ns
-later than before. All standby devices of the change are on in standby.
+later than before. The devices widened are on in standby but the 1 um
+NMOS, and the standby current rose by 3 nA to 2.465 uA (CI run of 6418f58).
+In that run the far-end miss at ff_hot takes 0.680 ns against 0.674 ns.
+Waveforms of copies of the miss_delay deck at ff_hot with either clock
+driver show the sense alike up to FOOT, but VHOLD 22 mV higher from the
+first precharge on, after slightly different clock edges at the start (WEN
+now held more firmly at the CLK edge). VHOLD keeps such an offset for many
+cycles, as the next entry explains.
 
 Held floor bias after a long clock stop
 ---------------------------------------

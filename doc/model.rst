@@ -172,7 +172,7 @@ Results
 -------
 
 Each corner comes from the model bench of the CI sign-off run of commit
-83ebf13, the sense extracted from its drawn layout and the rest of the row on
+6418f58, the sense extracted from its drawn layout and the rest of the row on
 its schematic, with the mirror gain of 8 that the model takes as
 MIRROR_RATIO. Delays are CLK at 50 % to MISS at 50 % for the miss at bit 39.
 The spread is over the 16 mismatch seeds, and the row's limit on the error is
@@ -197,7 +197,7 @@ the specification's 15 %.
      - 0.033
      - 0.792
      - 3.3
-     - 180
+     - 192
    * - ss_hot
      - 1.113
      - 1.214
@@ -205,31 +205,31 @@ the specification's 15 %.
      - 0.051
      - 1.142
      - 3.2
-     - 176
+     - 170
    * - ff_hot
      - 0.592
-     - 0.674
-     - 12.2
+     - 0.680
+     - 13.0
      - 0.024
      - 0.612
      - 3.3
-     - 161
+     - 154
    * - sf_cold
      - 0.987
-     - 1.102
+     - 1.101
      - 10.4
      - 0.051
      - 1.024
      - 2.4
-     - 187
+     - 178
    * - fs_hot
      - 0.662
-     - 0.750
-     - 11.7
+     - 0.749
+     - 11.6
      - 0.024
      - 0.680
      - 3.9
-     - 167
+     - 170
 
 The whole-row run takes about half of each command's time.
 

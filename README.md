@@ -56,8 +56,9 @@ PMOS return mirror of gain ten, so it is eighty full-match leakages, matched
 to the main mirror's gain. The floor part is a PMOS biased from the held
 bias VHOLD, and once VHOLD has been sampled it keeps the reference up at the
 slow corner where leakage is smallest. After a long clock stop VHOLD stays
-near VPWR at ss_hot, where SAMPLE barely opens its switch. The return outputs reach X through a PMOS cascode, so their drains
-hold still while X falls. A bias branch of its own runs while CLK is high
+near VPWR at ss_hot, where SAMPLE barely opens its switch. The return
+outputs reach X through a PMOS cascode, so their drains hold still while X
+falls. A bias branch of its own runs while CLK is high
 and makes the cascode gate VCAS, about 0.7 V under VPWR, and the floor bias,
 which VHOLD samples late in each evaluation. The replica gate RG and VHOLD
 are held on MIM capacitors through precharge. MARGIN switches in a second,
@@ -98,44 +99,43 @@ point with CLK low, the state that a long stop leaves.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/mudtagmatch.toml` on a
-clean clone (the CI run of commit 83ebf13), with the sense
+Every figure below comes from one `signoff run signoff/mudtagmatch.toml` on
+a clean clone of this design (the CI run of commit 6418f58), with the sense
 extracted from its drawn layout and the rest of the row on its schematic
 with the kit's `cparasitic` wire estimates, unless the row names another
-run. That design differs from this one only in the clock driver's WE path,
-which the write_setup row covers. Mismatch rows use 30 fixed-seed samples.
-The row gives every result right at every corner, in the function, inputs,
-write_setup, margin, consecutive-miss and restart benches, except the first
-far-end miss after a long clock stop at ss_hot. At ss_hot MISS rises
-1.214 ns after the clock from the operating point with CLK high, after a
-write, 14 ps later than its 1.2 ns limit (1.657 ns with the sense of commit
-17114c3, 1.814 ns before the revision), and 1.365 ns after a long clock
-stop, for the far-end miss after a full match. The latch still reads both
-in time because it samples at the falling edge. signoff's own table labels every row "on the
-schematic", also those it simulates with the extracted sense.
+run. Mismatch rows use 30 fixed-seed samples. The row gives every result
+right at every corner, in the function, inputs, write_setup, margin,
+consecutive-miss and restart benches, except the first far-end miss after a
+long clock stop at ss_hot. At ss_hot MISS rises 1.214 ns after the clock
+from the operating point with CLK high, after a write, 14 ps later than its
+1.2 ns limit (1.657 ns with the sense of commit 17114c3, 1.814 ns before the
+revision), and 1.365 ns after a long clock stop, for the far-end miss after
+a full match. The latch still reads both in time because it samples at the
+falling edge. signoff's own table labels every row "on the schematic", also
+those it simulates with the extracted sense.
 
 | Row | Limit | Figure | Bench, corner | Status |
 |---|---|---|---|---|
 | function_typical, function | 0 errors | 0 at every corner | function | met |
 | miss_delay | ≤ 1.2 ns | 1.214 ns from the operating point with CLK high, after a write (1.531 ns with the schematic sense, signoff sim of bd9a6b6); 1.365 ns after a long clock stop, far-end miss after a full match | miss_delay and miss_delay_stop, ss_hot | open |
-| miss_delay_after_stop (own) | ≤ 1.2 ns | 1.365 ns (signoff sim of 5f38184) | miss_delay_stop, ss_hot | open |
+| miss_delay_after_stop (own) | ≤ 1.2 ns | 1.365 ns | miss_delay_stop, ss_hot | open |
 | miss_delay_stretch | ≤ 0.8 ns | 1.214 ns from the operating point with CLK high | miss_delay, ss_hot | stretch, unmet |
 | margin_detect (stretch) | 0 undetected | 0 | margin, ss_hot | met |
 | noise_margin | ≤ 0.132 V | 0.026 V at ff_hot | noise_margin, ff_hot | met |
 | discrimination_branch | ≥ 2 (mean − 3σ) | 14.0 | discrimination, ss_hot | met |
 | discrimination_leak | ≥ 2 (mean − 3σ) | 2.24 | discrimination, ff_hot | met |
 | power | ≤ 0.4 mW | 0.609 mW (search 0.262, sense 0.229, clock 0.118, idle sequencer behind its switch 0.000002) | power, tt | open |
-| standby | ≤ 3 uA | 2.46 uA with the routed sequencer behind its power switch | standby, ff_hot | met |
+| standby | ≤ 3 uA | 2.47 uA with the routed sequencer behind its power switch | standby, ff_hot | met |
 | standby_late (own) | ≤ 3 uA | 2.28 uA from 100 ns after the stop | standby, ff_hot | met |
 | input_cases (own) | 0 errors | 0 at every corner | inputs | met |
-| write_setup (own) | 0 errors | 0 at every corner (signoff sim of c92dfe9) | write_setup | met |
+| write_setup (own) | 0 errors | 0 at every corner | write_setup | met |
 | consecutive_miss (own) | 0 errors | 0 at every corner | consecutive_miss | met |
-| gate_restored (own) | ≤ 0.02 V | 0.019 V at ss_hot, 0.012 to 0.017 V elsewhere, from the operating point with CLK high; after a long clock stop G spreads far wider (0.088 V at ss_hot, 0.145 V at tt in miss_delay_stop, signoff sim of 5f38184) | consecutive_miss | met |
-| noise_gate_lift (own) | ≤ 0.01 V | 0.0056 V at ff_hot, 0.0066 V at fs_hot | noise_margin | met |
-| noise_x_drop (own) | ≤ 0.1 V | 0.133 V at ff_hot, 0.144 V at fs_hot | noise_margin | open |
+| gate_restored (own) | ≤ 0.02 V | 0.019 V at ss_hot, 0.010 to 0.017 V elsewhere, from the operating point with CLK high; after a long clock stop G spreads far wider (0.088 V at ss_hot in miss_delay_stop, and 0.145 V at tt in its signoff sim of 5f38184) | consecutive_miss | met |
+| noise_gate_lift (own) | ≤ 0.01 V | 0.0058 V at ff_hot, 0.0068 V at fs_hot | noise_margin | met |
+| noise_x_drop (own) | ≤ 0.1 V | 0.124 V at ff_hot, 0.144 V at fs_hot | noise_margin | open |
 | ml_overshoot (own) | ≤ 1.65 V | 1.430 V (1.607 V before the revision) | noise_margin, ff_hot and fs_hot | met |
 | foot_at_miss (own) | ≤ 0.2 V | 0.222 V at tt, 0.167 V at ss_hot, 0.168 V at sf_cold | headroom | open |
-| loop_speed (own) | ≤ 0.3 ns | 0.812 ns at ss_hot, 0.830 ns at sf_cold | headroom | open |
+| loop_speed (own) | ≤ 0.3 ns | 0.812 ns at ss_hot, 0.815 ns at sf_cold | headroom | open |
 | foot_rise (own) | ≤ 0.55 ns | 0.415 ns at tt, 0.738 ns at ss_hot, 0.613 ns at sf_cold | headroom | open |
 | idle_mirror (own) | ≤ 0.1 (mean + 3σ) | 0.234 at ss_hot, 0.259 at ff_hot, 0.118 at fs_hot | discrimination | open |
 | margin_ratio (own) | 1.9 to 2.1 (± 3σ) | 1.936 to 2.062 | discrimination, tt | met |
@@ -143,9 +143,9 @@ schematic", also those it simulates with the extracted sense.
 | loop_overshoot (own) | ≤ 20 % | 10.5 to 18.9 %, highest at fs_hot | stability, every corner | met |
 | loop_settled (own) | ≤ 2 % | 0.069 % or less | stability, every corner | met |
 | reference_clocked (own) | 0.75 to 1.25 | 0.99 to 1.14, highest at ss_hot | reference, every corner | met |
-| restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner | restart benches | met |
-| restart_stop (own) | ≤ 12 cycles | 3 at ss_hot, 0 elsewhere (signoff sim of 5f38184) | restart_stop | met |
-| model_agreement | ≤ 15 % | 8.3 to 12.2 %, highest at ff_hot | model, every corner | met |
+| restart_low, restart_high (own) | ≤ 12 cycles | 0 at every corner from the operating point with CLK high; after a long clock stop 3 at ss_hot (restart_stop, below) | restart benches | met |
+| restart_stop (own) | ≤ 12 cycles | 3 at ss_hot, 0 elsewhere | restart_stop | met |
+| model_agreement | ≤ 15 % | 8.3 to 13.0 %, highest at ff_hot | model, every corner | met |
 | sequencer_bench, sequencer_reset | 0 | 0 failed checks, 0 unknown outputs | sequencer_bench | met |
 | sequencer setup, hold, route | ≥ 0 ns, 0 | 0.120 ns setup, 0.011 ns hold, 0 violations | sequencer_flow | met |
 | self_test, self_test_early (own) | PASS ≥ 0.9 VDD at the end, ≤ 0.1 VDD before | 0.998 VDD or more at the end at every corner, at most 0.034 VDD before | self_test, every corner | met |
@@ -175,15 +175,15 @@ of `signoff run signoff/sense.toml`).
 `signoff run signoff/sense.toml` checks the drawn sense on its own: DRC with
 the kit's deck, LVS against cells/sense.spice (261 devices after parallel
 devices are merged), and the discrimination bench on the extracted netlist
-with its own rows. It ends SIGNOFF PASS in the CI run of commit 83ebf13, and
+with its own rows. It ends SIGNOFF PASS in the CI run of commit 6418f58, and
 both of its planted faults are caught. From the operating point with CLK
 high, the far-end miss at ss_hot takes 1.214 ns drawn and 1.531 ns on the
-schematic (miss_delay bench, the CI run of 83ebf13 and signoff sim with
-`--schematic` of the same sense at bd9a6b6), and 1.365 ns drawn after a long
-clock stop (miss_delay_stop bench, signoff sim of 5f38184),
-so the drawn core is 0.32 ns faster than its schematic, whose wire estimates
-now overstate the drawn wires; the sense of commit 6549aa0 lost 0.21 ns to
-its drawing and the first drawn core 0.6 ns. The extracted wire capacitance
+schematic (miss_delay bench, the CI run of 6418f58 and signoff sim with
+`--schematic` of the same sense at bd9a6b6), so the drawn core is 0.32 ns
+faster than its schematic, whose wire estimates now overstate the drawn
+wires; the sense of commit 6549aa0 lost 0.21 ns to its drawing and the first
+drawn core 0.6 ns. After a long clock stop the drawn core takes 1.365 ns
+(miss_delay_stop bench, the same CI run). The extracted wire capacitance
 on the nets that set the speed is listed below: the sum of the coupling
 capacitors on each net in the extracted sense of that run.
 
@@ -349,35 +349,37 @@ with eight ngspice runs sharing eight cores. These are single observations.
 | Bench | Simulated time | Wall time |
 |---|---|---|
 | function | 410 ns | 22 to 24 min |
-| margin | 330 ns | 18 min (ss_hot) |
-| power | 166 ns, reltol 1e-3 | 8 min (tt) |
-| self_test | 92 ns, with the routed sequencer behind its switch, reltol 1e-3 | 5.2 to 5.7 min |
-| consecutive_miss | 90 ns | 4.4 to 4.8 min |
-| inputs | 70 ns | 3.6 to 4.4 min |
-| noise_margin | 86 ns | 3.6 to 4.3 min |
-| model | block runs and the whole-row miss | 2.7 to 3.1 min a corner |
-| standby | 121 ns | 3.1 min (ff_hot) |
-| margin_threshold | 42 ns | 2.2 min (tt) |
-| restart_low, restart_high | 70 ns, reltol 1e-3 | 1.5 to 1.9 min |
-| headroom | 26 ns | 1.5 to 1.6 min |
+| margin | 330 ns | 19 min (ss_hot) |
+| power | 166 ns, reltol 1e-3 | 8.4 min (tt) |
+| self_test | 92 ns, with the routed sequencer behind its switch, reltol 1e-3 | 6.0 to 6.8 min |
+| consecutive_miss | 90 ns | 5.0 to 5.4 min |
+| miss_delay_stop | 82 ns | 4.4 min (ss_hot) |
+| inputs | 70 ns | 4.0 to 4.3 min |
+| noise_margin | 86 ns | 4.0 to 4.1 min |
+| standby | 121 ns | 3.3 min (ff_hot) |
+| model | block runs and the whole-row miss | 2.6 to 3.2 min a corner |
+| write_setup | 42 ns | 2.5 to 2.6 min |
+| margin_threshold | 42 ns | 2.5 min (tt) |
+| restart_low, restart_high, restart_stop | 70 ns, reltol 1e-3 | 1.9 to 2.3 min |
+| headroom | 26 ns | 1.6 to 2.2 min |
 | miss_delay | 22 ns | 1.5 min (ss_hot) |
-| sequencer_flow | OpenROAD flow on two cores | 1.1 min |
-| reference | clocked and DC | under 1 min |
+| reference | clocked and DC | 1.0 to 1.4 min |
+| sequencer_flow | OpenROAD flow on two cores | 1.0 min |
 | stability | 445 ns of current steps | under 0.5 min |
 | discrimination | DC, 30 samples a corner | under 7 s a sample |
 | sequencer_bench | Icarus | under 1 s |
 
 The times are from the deck's writing to the end of its log in the CI run of
-83ebf13, so a run that waited for a free core counts its wait too. The
+6418f58, so a run that waited for a free core counts its wait too. The
 function, inputs and margin benches run at a reltol of 1e-4; the self-test,
 restart and power benches at ngspice's default of 1e-3, which halves them
 (at 1e-3 the function bench moved from 22 to 60 errors at ss_hot on the
 first drawn sense, where its late misses sat at the latch edge, so it stays
-at 1e-4). The whole `.ci/run` on a clean clone of 83ebf13 took 50.8 minutes
+at 1e-4). The whole `.ci/run` on a clean clone of 6418f58 took 58.1 minutes
 and ended with `signoff run signoff/mudtagmatch.toml` at SIGNOFF OPEN (spec
-2100 s, every failing row on the pending list; faults 837 s, all three
+2478 s, every failing row on the pending list; faults 899 s, all three
 caught) and `signoff run signoff/sense.toml` at SIGNOFF PASS. The spec stage
-is bound by the cores: its runs add up to about 280 core-minutes, of which the
-five function runs take 112, so it cannot end much before 35 minutes on 8
+is bound by the cores: its runs add up to about 320 core-minutes, of which the
+five function runs take 115, so it cannot end much before 40 minutes on 8
 cores. The CI time is above the aim of 30 minutes, which stands in
 signoff/pending.
