@@ -119,7 +119,7 @@ those it simulates with the extracted sense.
 | function_typical, function | 0 errors | 0 at every corner | function | met |
 | miss_delay | ≤ 1.2 ns | 1.214 ns from the operating point with CLK high, after a write (1.531 ns with the schematic sense, signoff sim of bd9a6b6); 1.365 ns after a long clock stop, far-end miss after a full match | miss_delay and miss_delay_stop, ss_hot | open |
 | miss_delay_after_stop (own) | ≤ 1.2 ns | 1.365 ns | miss_delay_stop, ss_hot | open |
-| miss_delay_stretch | ≤ 0.8 ns | 1.214 ns from the operating point with CLK high | miss_delay, ss_hot | stretch, unmet |
+| miss_delay_stretch | ≤ 0.8 ns | 1.214 ns from the operating point with CLK high, after a write; 1.365 ns after a long clock stop, far-end miss after a full match | miss_delay and miss_delay_stop, ss_hot | stretch, unmet |
 | margin_detect (stretch) | 0 undetected | 0 | margin, ss_hot | met |
 | noise_margin | ≤ 0.132 V | 0.026 V at ff_hot | noise_margin, ff_hot | met |
 | discrimination_branch | ≥ 2 (mean − 3σ) | 14.0 | discrimination, ss_hot | met |
